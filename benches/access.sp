@@ -1,0 +1,42 @@
+* Skifuse read access: one column reads blown, intact, blown
+.option optran=0 0 0
+
+* FUSES OF THE FIRST THREE WORDS
+.param rf0=200k rf1=2k rf2=200k
+.include benches/column_fixture.sp
+
+* dout starts opposite to the first read, so every read makes an edge.
+.ic v(dout)=0 v(xcol.xout.dout_n)={vdd}
+
+.save v(vdda) v(dout) v(wl0) v(wl1) v(wl2) v(sae) v(eq)
+.tran 0.5n 150n
+
+.control
+run
+let vh = v(vdda)[0]/2
+
+* ACCESS
+* TD sits just ahead of each word-line edge, so no earlier crossing counts.
+meas tran t_blown1 trig v(wl0) val=$&vh rise=1 td=4n targ v(dout) val=$&vh rise=1 td=4n
+meas tran t_intact trig v(wl1) val=$&vh rise=1 td=54n targ v(dout) val=$&vh fall=1 td=54n
+meas tran t_blown2 trig v(wl2) val=$&vh rise=1 td=104n targ v(dout) val=$&vh rise=1 td=104n
+
+* HOLD THROUGH EQUALISE
+* From the end of each read to the next word-line edge, dout must stay within 10 % of its rail.
+meas tran hold1 min v(dout) from=31n to=55n
+meas tran hold2 max v(dout) from=81n to=105n
+
+if (t_blown1 le 0) or (t_intact le 0) or (t_blown2 le 0)
+  echo "access: a delay of zero or less, no figure"
+else
+  let tb1 = t_blown1*1e9
+  let ti = t_intact*1e9
+  let tb2 = t_blown2*1e9
+  echo "t_blown_ns = $&tb1"
+  echo "t_intact_ns = $&ti"
+  echo "t_blown_ns = $&tb2"
+  let held = (hold1 gt 1.8*vh) and (hold2 lt 0.2*vh)
+  echo "dout_hold_ok = $&held"
+end
+.endc
+.end

@@ -1,0 +1,83 @@
+* Skifuse read threshold: one column, bisection on the fuse under test
+.option optran=0 0 0
+
+* FUSES OF THE FIRST THREE WORDS
+.param rf0=2k rf1=200k rf2=20k
+.include benches/column_fixture.sp
+
+.save v(vdda) v(dout) v(sae) v(equalise) v(xcol.a) v(xcol.b)
+.save @r.xcells.xf2.rbody[i] @r.xcol.xclamp.xrf.x0.rbody[i]
+.save @m.xcol.xclamp.xnc.msky130_fd_pr__nfet_01v8[vds] @m.xcol.xclamp.xnc.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xcol.xclamp.xnr.msky130_fd_pr__nfet_01v8[vds] @m.xcol.xclamp.xnr.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xcol.xmirror.xp1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.xcol.xmirror.xp1c.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp1c.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.xcol.xmirror.xp2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.xcol.xmirror.xp2c.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp2c.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.xcol.xmirror.xp4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.xcol.xmirror.xp4c.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp4c.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.xcol.xmirror.xp5.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp5.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.xcol.xmirror.xp5c.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp5c.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.xcol.xmirror.xn4.msky130_fd_pr__nfet_01v8[vds] @m.xcol.xmirror.xn4.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xcol.xmirror.xn7.msky130_fd_pr__nfet_01v8[vds] @m.xcol.xmirror.xn7.msky130_fd_pr__nfet_01v8[vdsat]
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* BISECTION
+* Each step is a new transient of three reads; the third reads the fuse under test (word 2).
+* Order 1 reads intact then blown before it, order 2 blown then intact.
+* benches/read_measure.py checks every step and prints the figures.
+foreach order 1 2
+  if $order = 1
+    alter r.xcells.xf0.rbody = 2e3
+    alter r.xcells.xf1.rbody = 200e3
+  else
+    alter r.xcells.xf0.rbody = 200e3
+    alter r.xcells.xf1.rbody = 2e3
+  end
+  let rlo = 5e3
+  let rhi = 80e3
+  let k = 0
+  while k < 10
+    if k = 0
+      let rr = rlo
+    else
+      if k = 1
+        let rr = rhi
+      else
+        let rr = sqrt(rlo*rhi)
+      end
+    end
+    alter r.xcells.xf2.rbody = $&rr
+    tran 0.2n 130n
+    meas tran dq find v(dout) at=128n
+    meas tran vq find v(vdda) at=128n
+    let tend = time[length(time)-1]
+    echo "step $order $&k $&rr $curplot $&tend $&dq $&vq" >> threshold_steps.txt
+    if k > 1
+      if dq > vq/2
+        let rhi = rr
+      else
+        let rlo = rr
+      end
+    end
+    let k = k + 1
+  end
+  echo "bracket $order $&rlo $&rhi" >> threshold_steps.txt
+  if $order = 1
+    let rflip = sqrt(rlo*rhi)
+    set rflip = "$&rflip"
+  end
+end
+
+* FLIP POINT
+alter r.xcells.xf0.rbody = 2e3
+alter r.xcells.xf1.rbody = 200e3
+alter r.xcells.xf2.rbody = $rflip
+tran 0.2n 130n
+let tend = time[length(time)-1]
+echo "final $rflip $curplot $&tend" >> threshold_steps.txt
+wrdata threshold_final.txt v(vdda) v(sae) v(equalise) v(xcol.a) @r.xcells.xf2.rbody[i] @r.xcol.xclamp.xrf.x0.rbody[i] @m.xcol.xclamp.xnc.msky130_fd_pr__nfet_01v8[vds] @m.xcol.xclamp.xnc.msky130_fd_pr__nfet_01v8[vdsat] @m.xcol.xclamp.xnr.msky130_fd_pr__nfet_01v8[vds] @m.xcol.xclamp.xnr.msky130_fd_pr__nfet_01v8[vdsat] @m.xcol.xmirror.xp1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcol.xmirror.xp1c.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp1c.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcol.xmirror.xp2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp2.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcol.xmirror.xp2c.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp2c.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcol.xmirror.xp4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp4.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcol.xmirror.xp4c.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp4c.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcol.xmirror.xp5.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp5.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcol.xmirror.xp5c.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp5c.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcol.xmirror.xn4.msky130_fd_pr__nfet_01v8[vds] @m.xcol.xmirror.xn4.msky130_fd_pr__nfet_01v8[vdsat] @m.xcol.xmirror.xn7.msky130_fd_pr__nfet_01v8[vds] @m.xcol.xmirror.xn7.msky130_fd_pr__nfet_01v8[vdsat]
+.endc
+.end
