@@ -5,9 +5,9 @@ XPI pd_n pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 
 XNI pd_n pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * COLUMN BIAS INPUT
-* The bias generator sinks 10 uA from ib. Same device as the difference mirror, so one vcasp serves both.
-XPB  nb0 ib vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XP1 of the difference mirror
-XPBC ib vcasp nb0 vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W/L 4x the mirror device, small Vsg
+* The bias generator sinks 10 uA from ib. The diode and the keep-alive copy have no cascode,
+* so vcasp can start from them when pd falls: a cascoded input would wait for vcasp itself.
+XPB ib ib vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the difference mirror devices
 
 * CASCODE BIAS
 * A diode of a quarter of the mirror W/L puts vcasp about 2 Vov below the mirror gate.
@@ -21,8 +21,7 @@ XNR vclamp vclamp nrs vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.
 XRR nrs vssa vssa sky130_fd_pr__res_high_po_0p69 l=41.4 $ 20 kOhm, source at 0.2 V for 10 uA
 
 * KEEP-ALIVE SINKS
-XPK1  nk0 ib vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA copy
-XPK1C vbn vcasp nk0 vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPK1 vbn ib vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA copy, uncascoded for start-up
 XNK vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA diode
 XNKB bl vbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1 uA, matched to XNKR
 XNKR rl vbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1 uA

@@ -85,4 +85,11 @@ xeqn1p eqn_a hold_n vdda vdda sky130_fd_pr__pfet_01v8 w=2.5 l=0.25 ad=0.725 as=0
 xeqn2n eq_n eqn_a vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.25 pF in 0.5 ns
 xeqn2p eq_n eqn_a vdda vdda sky130_fd_pr__pfet_01v8 w=14 l=0.25 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 0.25 pF in 0.5 ns
 
+* WIRE ESTIMATES
+* Each output runs across the 16 columns, about 250 um of metal 2.
+cwire_eq eq vssa 60f
+cwire_eq_n eq_n vssa 60f
+cwire_sae sae vssa 60f
+cwire_sae_n sae_n vssa 60f
+
 .ends

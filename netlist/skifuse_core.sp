@@ -42,6 +42,11 @@ xcol13 vdda vssa pd ib13 rd eq eq_n sae sae_n wlr bl13 rl13 dout13 column
 xcol14 vdda vssa pd ib14 rd eq eq_n sae sae_n wlr bl14 rl14 dout14 column
 xcol15 vdda vssa pd ib15 rd eq eq_n sae sae_n wlr bl15 rl15 dout15 column
 
+* WIRE ESTIMATES
+* pd and rd run across the 16 columns, about 250 um of metal 2.
+cwire_pd pd vssa 60f
+cwire_rd rd vssa 60f
+
 * ARRAY
 xarray vssa wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15

@@ -205,7 +205,7 @@ def test_boot_takes_a_pattern_written_as_float():
     assert run("boot", "--pattern", "3.0", "--vcd", *BOOT_CASE).stdout.strip() == "bits_correct = 253"
 
 
-@pytest.mark.parametrize("pattern", ["4", "2.5", "", "three"])
+@pytest.mark.parametrize("pattern", ["5", "2.5", "", "three"])
 def test_boot_with_unknown_pattern_fails(pattern):
     assert_fails(run("boot", "--pattern", pattern, "--vcd", *BOOT_CASE))
 

@@ -1,0 +1,44 @@
+CONFIG := signoff/skifuse.toml
+CORNER ?= tt
+
+.PHONY: all rtl generated check-generated test boot sim signoff clean
+
+all: rtl
+
+# RTL
+
+RTL_SOURCES := rtl/skifuse_cosim.sv rtl/skifuse_logic.sv
+
+rtl: build/rtl/skifuse_cosim.vvp
+
+build/rtl/skifuse_cosim.vvp: $(RTL_SOURCES)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $(RTL_SOURCES)
+
+# GENERATED NETLISTS
+
+generated:
+	python3 netlist/gen_array.py
+	python3 benches/gen_patterns.py
+
+check-generated: generated
+	git diff --exit-code -- netlist/bitcell_column.sp netlist/fuse_array.sp benches/fuse_patterns.sp
+
+# TESTS
+
+test: rtl check-generated
+	python3 -m pytest -q tests
+
+# SIMULATION
+
+boot: rtl
+	signoff sim $(CONFIG) boot --corner $(CORNER) --at pattern=0
+
+sim: rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,52 @@
+* Skifuse wake-up: power-down under reset, a request at the worst clock phase, a full load
+.param t_release = 400n
+.param pattern = 4
+.include benches/macro_fixture.sp
+
+* Word 0 holds 13k and 30k fuses (0xAAAA), and the output latches start at its inverse.
+.ic v(dout_a0)={vdd} v(dout_a1)={0} v(dout_a2)={vdd} v(dout_a3)={0} v(dout_a4)={vdd}
++ v(dout_a5)={0} v(dout_a6)={vdd} v(dout_a7)={0} v(dout_a8)={vdd} v(dout_a9)={0}
++ v(dout_a10)={vdd} v(dout_a11)={0} v(dout_a12)={vdd} v(dout_a13)={0} v(dout_a14)={vdd}
++ v(dout_a15)={0}
+.ic v(xcore.xcol0.xout.dout_n)={0} v(xcore.xcol1.xout.dout_n)={vdd}
++ v(xcore.xcol2.xout.dout_n)={0} v(xcore.xcol3.xout.dout_n)={vdd}
++ v(xcore.xcol4.xout.dout_n)={0} v(xcore.xcol5.xout.dout_n)={vdd}
++ v(xcore.xcol6.xout.dout_n)={0} v(xcore.xcol7.xout.dout_n)={vdd}
++ v(xcore.xcol8.xout.dout_n)={0} v(xcore.xcol9.xout.dout_n)={vdd}
++ v(xcore.xcol10.xout.dout_n)={0} v(xcore.xcol11.xout.dout_n)={vdd}
++ v(xcore.xcol12.xout.dout_n)={0} v(xcore.xcol13.xout.dout_n)={vdd}
++ v(xcore.xcol14.xout.dout_n)={0} v(xcore.xcol15.xout.dout_n)={vdd}
+
+.save v(vdda) v(sentinel) v(rst_n) v(rd) i(vsup) i(vradio) v(xcore.xcol0.xbias.nrs)
+.tran 0.2n 1600n
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let vh = v(vdda)[0]/2
+
+* OPERATING POINT
+if v(sentinel)[0] lt 0.99*v(vdda)[0]
+  echo "wake: the operating point came from the transient fallback, no figure"
+  quit 1
+end
+
+* POWER-DOWN CURRENT
+* Held in reset, the macro sleeps; the window ends before the request. The pin current
+* of ibias counts with the supply.
+meas tran i_sleep avg i(vsup) from=250n to=395n
+meas tran i_pin avg i(vradio) from=250n to=395n
+let i_pd_ua = (abs(i_sleep) + abs(i_pin))*1e6
+echo "i_pd_ua = $&i_pd_ua"
+
+* WAKE-UP
+* The bias is the replica clamp current of column 0, seen across its 20 kOhm.
+meas tran t_request when v(rst_n)=$&vh rise=1
+meas tran t_last when v(rd)=$&vh rise=16 td=$&t_request
+echo "$&t_request" > wake_request.txt
+echo "$&t_last" > wake_reference.txt
+eprvcd trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 valid > wake.vcd
+wrdata wake_bias.txt v(xcore.xcol0.xbias.nrs)
+.endc
+.end

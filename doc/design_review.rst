@@ -1,0 +1,115 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit was drawn, by working concrete
+cases through it at the worst corner with real loads. Each row below is a case
+that failed on the architecture as first written, the fix that the circuit now
+carries, and the test or run that covers it. Rows C1 and C2 came from a second
+reading of the architecture and its specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The cell mirror restarted from cut-off on every read while the reference
+       branch stayed on. With 0.5 to 1.1 pF on the mirror gate, the cell copy
+       reached only 40 to 60 % of its value at the strobe, which put the
+       threshold at 6 to 12 kOhm and made it depend on the previous bit.
+     - high
+     - The reference branch is a replica of a cell path, with its own word line
+       and a reference line loaded by 15 dummy access devices. Matched 1 uA
+       keep-alive sinks hold every branch on, and the two mirror inputs are
+       shorted while ``rd`` is low.
+     - ``threshold`` bench, rows ``threshold`` and ``offset_sigma``; the bench
+       also prints the flip point after an intact and after a blown read.
+   * - R2
+     - pfet_01v8 needs about 1.47 V of gate drive at 10 uA at ss and -40 C, so
+       the cell stack needed 1.64 to 1.84 V from a 1.62 V supply.
+     - high
+     - The PMOS mirrors are pfet_01v8_lvt, which leaves a stack of about 1.43 V.
+     - ``threshold`` and ``access`` rows at ss_cold and fs_cold; the threshold
+       bench prints ``headroom_mv``.
+   * - R3
+     - With only an NMOS tail switched, the latch PMOS pair drew about 20 uA per
+       column from the common-mode node during equalise, lifting it until the
+       PMOS copies had too little headroom at ff_hot, and the pair integrated
+       its own mismatch.
+     - medium
+     - A PMOS header beside the NMOS tail, both enabled by ``sae``.
+     - ``offset_sigma`` and ``access_*`` rows; the threshold bench prints the
+       common mode at ``eq`` release (``vcm_eq_mv``).
+   * - R4
+     - ``eq`` and ``sae`` ended on the same ``rd`` edge, so the output latch
+       could close on a mid-rail input.
+     - medium
+     - Break before make in the timer: ``eq`` is a NOR of the early ramp and
+       ``sae`` itself. The output latch is a set-reset latch gated by ``sae``,
+       so it holds as soon as ``sae`` falls.
+     - ``boot_corners``; the access bench prints ``dout_hold_ok`` and the
+       project row ``dout_hold`` holds it at every corner.
+   * - R5
+     - A checkerboard reads correctly with swapped word lines 0 and 2, a write
+       pointer two words late, or ``dout[b]`` swapped with ``dout[b+2]``.
+     - medium
+     - Boot pattern 3, a distinct word at each address, checked by its
+       generator against shifts, swaps and reversals.
+     - ``boot_typical`` at patterns 0, 1 and 3.
+   * - R6
+     - The wake budget left out the request synchroniser, which put word 0 at
+       500 ns plus clock-to-output.
+     - medium
+     - Four cycles of bias wait, word 0 captured 400 ns after the request at the
+       worst clock phase.
+     - ``wake`` row, with the request just after a clock edge.
+   * - R7
+     - The wake row could not fail: a clock count, a ratiometric read that works
+       at half bias, and output latches that may already hold word 0.
+     - medium
+     - ``t_wake_ns`` is the later of a correct word-0 capture and the column
+       bias settling within 2 % of its value at the last read. Word 0 holds
+       13 and 30 kOhm fuses and the output latches start at its inverse. An
+       operating point from the transient fallback fails the run.
+     - ``wake`` row; ``tests/test_measure.py``.
+   * - R8
+     - Access and threshold benches could pass when nothing happened: no edge,
+       a crossing before the edge, a bracket whose ends read alike, or a step
+       that reused the last plot.
+     - medium
+     - Blown, intact, blown reads with ``dout`` preset opposite and every
+       measure delayed to its word-line edge; a 5 to 80 kOhm bracket whose ends
+       must read intact and blown; every step a new plot that reached its stop
+       time.
+     - ``tests/test_read_measure.py`` (known answer, inverted reading, bracket
+       that never flips, reused plot, short run, garbled and missing input).
+   * - R9
+     - Bisection with ``alterparam`` and ``reset`` reloads the models at every
+       step, which put the threshold rows past 30 minutes of CI.
+     - medium
+     - The fuse under test is stepped with ``alter`` on its resistor, with no
+       reset.
+     - CPU time of each bench at tt, in the README.
+   * - C1
+     - The access bench held one column, so ``sae``, ``eq``, ``rd`` and each
+       word line drove one column's gates instead of sixteen, and a slow edge
+       in the macro could push access past 20 ns unseen.
+     - medium
+     - The one-column benches load every shared line with the gates of the
+       other 15 columns, and the timer, word-line drivers and core carry wire
+       estimates for the full macro width.
+     - ``access`` rows at every corner (13.4 ns at ss_cold on the schematic).
+   * - C2
+     - Nothing said what the 10 uA into ``ibias`` does during sleep. Left on,
+       it flows to ``vssa`` at ten times the power-down limit, unseen by a
+       measurement on ``vdda``.
+     - medium
+     - The radio sources ``ibias`` only while ``busy`` is high, and the pin is
+       held at ``vssa`` in power-down. The wake bench switches its source with
+       ``busy`` through a 10 ns turn-on and adds the pin current to
+       ``i_pd_ua``.
+     - ``power_down_current`` and ``wake`` rows.
