@@ -17,7 +17,7 @@
 + v(xcore.xcol12.xout.dout_n)={0} v(xcore.xcol13.xout.dout_n)={vdd}
 + v(xcore.xcol14.xout.dout_n)={0} v(xcore.xcol15.xout.dout_n)={vdd}
 
-.save v(vdda) v(sentinel) v(rst_n) v(rd) i(vsup) i(vradio) v(xcore.xcol0.xbias.nrs)
+.save v(vdda) v(sentinel) v(rst_n) v(rd) i(vsup) i(vradio) @m.xcore.xbias.xout0.msky130_fd_pr__nfet_01v8[id]
 .tran 0.2n 1600n
 
 .control
@@ -41,12 +41,12 @@ let i_pd_ua = (abs(i_sleep) + abs(i_pin))*1e6
 echo "i_pd_ua = $&i_pd_ua"
 
 * WAKE-UP
-* The bias is the replica clamp current of column 0, seen across its 20 kOhm.
+* The bias is the current that the bias generator sinks from column 0.
 meas tran t_request when v(rst_n)=$&vh rise=1
 meas tran t_last when v(rd)=$&vh rise=16 td=$&t_request
 echo "$&t_request" > wake_request.txt
 echo "$&t_last" > wake_reference.txt
 eprvcd trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 valid > wake.vcd
-wrdata wake_bias.txt v(xcore.xcol0.xbias.nrs)
+wrdata wake_bias.txt @m.xcore.xbias.xout0.msky130_fd_pr__nfet_01v8[id]
 .endc
 .end
