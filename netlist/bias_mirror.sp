@@ -1,4 +1,4 @@
-.subckt bias_mirror vdda vssa pd ib bl rl vclamp vcasp vcm
+.subckt bias_mirror vdda vssa pd pd_n ib bl rl vclamp vcasp vcm
 
 * POWER-DOWN POLARITY
 XPI pd_n pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,4 +1,4 @@
-.subckt difference_mirror vdda vssa rd vcasp dc dr a b
+.subckt difference_mirror vdda vssa pd_n rd vcasp dc dr a b
 
 * READ POLARITY
 XPI rd_n rd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -8,6 +8,13 @@ XNI rd_n rd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * Both mirror inputs are tied while rd is low, so each read starts both sides from the same state.
 XNS dc rd_n dr vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPS dc rd dr vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* POWER-DOWN PULL-UPS
+* Both mirror inputs go to vdda in power-down. Left floating, each input diode charges its
+* own 0.4 pF of gate through its subthreshold current, which drew about 0.4 uA a column
+* for microseconds after every sleep at ff and 85 C. One on each input keeps them matched.
+XPUC dc pd_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPUR dr pd_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * CELL MIRROR
 XP1  sc1 dc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ WL 16 um2, 1.6 % per pair
