@@ -124,8 +124,8 @@ CPU time is for one run of one thread at tt, measured here with `time` on `signo
 | `boot` | the whole macro with the logic in d_cosim, one full load of pattern `pattern` | `bits_correct`, `i_avg_ma` | 6 min 50 s |
 
 The whole CI run of commit 991cf23 took 31 minutes on 8 cores, 214 CPU minutes in all.
-Of these, the 200 threshold runs take about 105 CPU minutes and the 17 whole-macro runs
-about 125.
+Nearly all of it goes to the 200 threshold runs (five corners of 40 mismatch samples) and
+the 17 whole-macro runs of `boot` and `wake`.
 
 ## Repository
 
