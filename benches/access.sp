@@ -1,5 +1,4 @@
 * Skifuse read access: one column reads blown, intact, blown
-.option optran=0 0 0
 
 * FUSES OF THE FIRST THREE WORDS
 .param rf0=200k rf1=2k rf2=200k
@@ -8,12 +7,18 @@
 * dout starts opposite to the first read, so every read makes an edge.
 .ic v(dout)=0 v(xcol.xout.dout_n)={vdd}
 
-.save v(vdda) v(dout) v(wl0) v(wl1) v(wl2) v(sae) v(eq)
+.save v(vdda) v(sentinel) v(dout) v(wl0) v(wl1) v(wl2)
 .tran 0.5n 150n
 
 .control
 run
 let vh = v(vdda)[0]/2
+
+* OPERATING POINT
+if v(sentinel)[0] lt 0.99*v(vdda)[0]
+  echo "access: the operating point came from the transient fallback, no figure"
+  quit 1
+end
 
 * ACCESS
 * TD sits just ahead of each word-line edge, so no earlier crossing counts.

@@ -22,9 +22,9 @@ eprvcd trim184 trim185 trim186 trim187 trim188 trim189 trim190 trim191 trim192 t
 
 * SUPPLY CURRENT DURING THE LOAD
 * From pd falling to pd rising again, drawn from vdda.
-meas tran t_wake when v(pd)=$&vh fall=1 td=110n
-meas tran t_sleep when v(pd)=$&vh rise=1 td=$&t_wake
-meas tran i_load avg i(vsup) from=$&t_wake to=$&t_sleep
+meas tran t_pd_fall when v(pd)=$&vh fall=1 td=110n
+meas tran t_pd_rise when v(pd)=$&vh rise=1 td=$&t_pd_fall
+meas tran i_load avg i(vsup) from=$&t_pd_fall to=$&t_pd_rise
 let i_avg_ma = abs(i_load)*1e3
 echo "i_avg_ma = $&i_avg_ma"
 .endc

@@ -8,6 +8,11 @@ rsup vsrc vdda 0.5
 iib vdda ibias 10u
 rib vdda ibias 100meg
 
+* OPERATING POINT SENTINEL
+* Only a true DC solution charges this 1 ms node, so a transient fallback shows at t = 0.
+rsentinel vdda sentinel 1meg
+csentinel sentinel 0 1n
+
 * CONTROL INPUTS
 * rd and the word-line inputs stand in for the logic's standard-cell drivers.
 vpd pd_s 0 0

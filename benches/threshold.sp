@@ -1,11 +1,10 @@
 * Skifuse read threshold: one column, bisection on the fuse under test
-.option optran=0 0 0
 
 * FUSES OF THE FIRST THREE WORDS
 .param rf0=2k rf1=200k rf2=20k
 .include benches/column_fixture.sp
 
-.save v(vdda) v(dout) v(sae) v(equalise) v(xcol.a) v(xcol.b)
+.save v(vdda) v(sentinel) v(dout) v(sae) v(equalise) v(xcol.a) v(xcol.b)
 .save @r.xcells.xf2.rbody[i] @r.xcol.xclamp.xrf.x0.rbody[i]
 .save @m.xcol.xclamp.xnc.msky130_fd_pr__nfet_01v8[vds] @m.xcol.xclamp.xnc.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xcol.xclamp.xnr.msky130_fd_pr__nfet_01v8[vds] @m.xcol.xclamp.xnr.msky130_fd_pr__nfet_01v8[vdsat]
@@ -51,6 +50,10 @@ foreach order 1 2
     end
     alter r.xcells.xf2.rbody = $&rr
     tran 0.2n 130n
+    if v(sentinel)[0] lt 0.99*v(vdda)[0]
+      echo "threshold: the operating point came from the transient fallback, no figure"
+      quit 1
+    end
     meas tran dq find v(dout) at=128n
     meas tran vq find v(vdda) at=128n
     let tend = time[length(time)-1]
@@ -76,6 +79,10 @@ alter r.xcells.xf0.rbody = 2e3
 alter r.xcells.xf1.rbody = 200e3
 alter r.xcells.xf2.rbody = $rflip
 tran 0.2n 130n
+if v(sentinel)[0] lt 0.99*v(vdda)[0]
+  echo "threshold: the operating point came from the transient fallback, no figure"
+  quit 1
+end
 let tend = time[length(time)-1]
 echo "final $rflip $curplot $&tend" >> threshold_steps.txt
 wrdata threshold_final.txt v(vdda) v(sae) v(equalise) v(xcol.a) @r.xcells.xf2.rbody[i] @r.xcol.xclamp.xrf.x0.rbody[i] @m.xcol.xclamp.xnc.msky130_fd_pr__nfet_01v8[vds] @m.xcol.xclamp.xnc.msky130_fd_pr__nfet_01v8[vdsat] @m.xcol.xclamp.xnr.msky130_fd_pr__nfet_01v8[vds] @m.xcol.xclamp.xnr.msky130_fd_pr__nfet_01v8[vdsat] @m.xcol.xmirror.xp1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcol.xmirror.xp1c.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp1c.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcol.xmirror.xp2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp2.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcol.xmirror.xp2c.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp2c.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcol.xmirror.xp4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp4.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcol.xmirror.xp4c.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp4c.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcol.xmirror.xp5.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp5.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcol.xmirror.xp5c.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp5c.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcol.xmirror.xn4.msky130_fd_pr__nfet_01v8[vds] @m.xcol.xmirror.xn4.msky130_fd_pr__nfet_01v8[vdsat] @m.xcol.xmirror.xn7.msky130_fd_pr__nfet_01v8[vds] @m.xcol.xmirror.xn7.msky130_fd_pr__nfet_01v8[vdsat]
