@@ -47,7 +47,7 @@ both sides start each read from the same state.
 
 ## Results
 
-The figures below come from the clean-clone CI run (`.ci/run`) of commit 991cf23, taken
+The figures below come from the clean-clone CI run (`.ci/run`) of commit 14bafc0, taken
 from that run's `build/signoff/skifuse/spec/table.md`. Every figure comes from the schematic:
 no layout is drawn yet. The verdict of that run was SIGNOFF OPEN, with every failing item on
 the pending list.
@@ -70,9 +70,9 @@ Stretch rows, which gate nothing: the offset sigma misses 2 % (2.40 %), and read
 misses 8 ns at every corner (8.02 to 13.45 ns). The boot-load current is that of `vdda`;
 the logic's own current is not simulated.
 
-The threshold bench also prints figures of the project's own, in the same run. At tt
-without mismatch the flip point is 19.05 kOhm after a blown read and 18.84 kOhm after an
-intact read, a history shift of -1.1 %, which is one bisection step.
+The threshold bench also prints figures of the project's own. In a `signoff sim` run at tt
+without mismatch (schematic), the flip point is 19.05 kOhm after a blown read and
+18.84 kOhm after an intact read, a history shift of -1.1 %, which is one bisection step.
 
 ## Ports
 
@@ -84,14 +84,14 @@ intact read, a history shift of -1.1 %, which is one bisection step.
 | `clk` | input | 20 MHz |
 | `rst_n` | input | asynchronous reset, active low; its release requests a load |
 | `load` | input | a rising edge requests a reload; ignored while `busy` |
-| `busy` | output | high from the request until the macro sleeps again |
+| `busy` | output | high from the synchronised request, when the analog part wakes, until it sleeps again |
 | `valid` | output | high once all 256 bits are loaded |
 | `trim[255:0]` | output | word w, bit b at `trim[16*w + b]`; a blown fuse reads 1 |
 
 The radio must stop the `ibias` current while `busy` is low. In power-down the macro holds
 the pin at `vssa`, so a source left on would flow to `vssa` at ten times the power-down
-limit. The source must reach its value within the 200 ns bias wait that follows the request
-synchroniser. The wake-up bench switches its source with `busy` through a 10 ns turn-on and
+limit. The source must reach its value within the 200 ns bias wait that follows the rise of
+`busy`. The wake-up bench switches its source with `busy` through a 10 ns turn-on and
 counts the pin current in the power-down current.
 
 ## Setting up and running
@@ -123,7 +123,7 @@ CPU time is for one run of one thread at tt, measured here with `time` on `signo
 | `wake` | the whole macro with the logic in d_cosim, held in reset, released just after a clock edge, through a full load | `i_pd_ua`, `t_wake_ns` | 7 min 45 s |
 | `boot` | the whole macro with the logic in d_cosim, one full load of pattern `pattern` | `bits_correct`, `i_avg_ma` | 6 min 50 s |
 
-The whole CI run of commit 991cf23 took 31 minutes on 8 cores, 214 CPU minutes in all.
+The whole CI run of commit 14bafc0 took 30 minutes on 8 cores, 205 CPU minutes in all.
 Nearly all of it goes to the 200 threshold runs (five corners of 40 mismatch samples) and
 the 17 whole-macro runs of `boot` and `wake`.
 
