@@ -1,24 +1,28 @@
+import atexit
 import math
+import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
-BOOT_CASE = sorted(CASES.glob("boot_pattern3_*.vcd"))
-BIAS_CASE = CASES / "bias_rc_10ns.txt"
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
 import gen_patterns  # noqa: E402
+import make_cases  # noqa: E402
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-# The boot case was written by ngspice 45 eprvcd from a d_source: pattern 3 with bit 2 of
-# word 4, bit 11 of word 9 and bit 15 of word 15 flipped, word w loaded at 100 + 50 w ns,
-# trim3 out of step from 120 to 130 ns, and valid rising at 950 ns. The bias case is an
-# RC of 10 ns stepped at 200 ns (0.1 ns ramp) to 1.2 V.
+# The cases are written by ngspice itself (eprvcd and wrdata), as tests/cases/make_cases.py
+# describes, so the parsers read the simulator's own format.
+CASES = Path(tempfile.mkdtemp(prefix="skifuse_cases_"))
+atexit.register(shutil.rmtree, CASES, True)
+BOOT_CASE = make_cases.write_boot(CASES)
+BIAS_CASE = make_cases.write_bias(CASES)
 VALID_RISE = 950e-9
 WORD0_CAPTURE = 130e-9
 STEP = 200.05e-9
