@@ -47,7 +47,7 @@ both sides start each read from the same state.
 
 ## Results
 
-The figures below come from the clean-clone CI run (`.ci/run`) of commit 14bafc0, taken
+The figures below come from the clean-clone CI run (`.ci/run`) of commit f288d21, taken
 from that run's `build/signoff/skifuse/spec/table.md`. Every figure comes from the schematic:
 no layout is drawn yet. The verdict of that run was SIGNOFF OPEN, with every failing item on
 the pending list.
@@ -123,7 +123,7 @@ CPU time is for one run of one thread at tt, measured here with `time` on `signo
 | `wake` | the whole macro with the logic in d_cosim, held in reset, released just after a clock edge, through a full load | `i_pd_ua`, `t_wake_ns` | 7 min 45 s |
 | `boot` | the whole macro with the logic in d_cosim, one full load of pattern `pattern` | `bits_correct`, `i_avg_ma` | 6 min 50 s |
 
-The whole CI run of commit 14bafc0 took 30 minutes on 8 cores, 205 CPU minutes in all.
+The whole CI run of commit f288d21 took 28 minutes on 8 cores, 193 CPU minutes in all.
 Nearly all of it goes to the 200 threshold runs (five corners of 40 mismatch samples) and
 the 17 whole-macro runs of `boot` and `wake`.
 
