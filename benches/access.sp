@@ -8,7 +8,7 @@
 .ic v(dout)=0 v(xcol.xout.dout_n)={vdd}
 
 .save v(vdda) v(sentinel) v(dout) v(wl0) v(wl1) v(wl2)
-.tran 0.5n 150n
+.tran 0.2n 150n
 
 .control
 run

@@ -2,7 +2,7 @@
 .param t_release = 100n
 .include benches/macro_fixture.sp
 
-.save v(vdda) v(sentinel) v(pd) i(vsup)
+.save v(vdda) v(sentinel) v(pd) i(vsup) v(xcore.sae) @m.xcore.xbias.xout0.msky130_fd_pr__nfet_01v8[id]
 .tran 0.2n 1300n
 
 .control
@@ -21,9 +21,17 @@ eprvcd trim92 trim93 trim94 trim95 trim96 trim97 trim98 trim99 trim100 trim101 t
 eprvcd trim184 trim185 trim186 trim187 trim188 trim189 trim190 trim191 trim192 trim193 trim194 trim195 trim196 trim197 trim198 trim199 trim200 trim201 trim202 trim203 trim204 trim205 trim206 trim207 trim208 trim209 trim210 trim211 trim212 trim213 trim214 trim215 trim216 trim217 trim218 trim219 trim220 trim221 trim222 trim223 trim224 trim225 trim226 trim227 trim228 trim229 trim230 trim231 trim232 trim233 trim234 trim235 trim236 trim237 trim238 trim239 trim240 trim241 trim242 trim243 trim244 trim245 trim246 trim247 trim248 trim249 trim250 trim251 trim252 trim253 trim254 trim255 > boot_3.vcd
 
 * SUPPLY CURRENT DURING THE LOAD
-* From pd falling to pd rising again, drawn from vdda.
+* From pd falling to pd rising again, drawn from vdda. A dead bias draws little and would
+* pass, so the current counts only if the latch fired 16 times and column 0 still had at
+* least half its bias current at the last strobe.
 meas tran t_pd_fall when v(pd)=$&vh fall=1 td=110n
 meas tran t_pd_rise when v(pd)=$&vh rise=1 td=$&t_pd_fall
+meas tran t_last_strobe when v(xcore.sae)=$&vh rise=16 td=$&t_pd_fall
+meas tran i_bias_last find @m.xcore.xbias.xout0.msky130_fd_pr__nfet_01v8[id] at=$&t_last_strobe
+if (t_last_strobe gt t_pd_rise) or (abs(i_bias_last) lt 5e-6)
+  echo "boot: the load did not read with its bias on, no figure"
+  quit 1
+end
 meas tran i_load avg i(vsup) from=$&t_pd_fall to=$&t_pd_rise
 let i_avg_ma = abs(i_load)*1e3
 echo "i_avg_ma = $&i_avg_ma"
