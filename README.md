@@ -47,7 +47,7 @@ both sides start each read from the same state.
 
 ## Results
 
-The figures below come from the clean-clone CI run (`.ci/run`) of commit f288d21, taken
+The figures below come from the clean-clone CI run (`.ci/run`) of commit 79ecfed, taken
 from that run's `build/signoff/skifuse/spec/table.md`. Every figure comes from the schematic:
 no layout is drawn yet. The verdict of that run was SIGNOFF OPEN, with every failing item on
 the pending list.
@@ -56,7 +56,7 @@ the pending list.
 |---|---|---|---|---|
 | Read threshold, 5 corners x 40 mismatch samples | 12 to 32 kOhm | 14.37 kOhm (greatest 24.44) | fs_cold, sample 17 | met, schematic |
 | Threshold offset sigma, 40 samples | at most 5 % | 2.40 % | tt | met, schematic |
-| Read access, intact fuse | at most 20 ns | 13.24 ns | ss_cold | met, schematic |
+| Read access, intact fuse | at most 20 ns | 13.31 ns | ss_cold | met, schematic |
 | Read access, blown fuse | at most 20 ns | 13.45 ns | ss_cold | met, schematic |
 | Wake-up, request to first valid word | at most 500 ns | 399.1 ns | every corner | met, schematic |
 | Power-down current, pin current included | at most 1 uA | 0.32 uA | ff_hot | met, schematic |
@@ -67,7 +67,7 @@ the pending list.
 | Logic bench, reset test, flow rows | | not measured | | pending, not built yet |
 
 Stretch rows, which gate nothing: the offset sigma misses 2 % (2.40 %), and read access
-misses 8 ns at every corner (8.02 to 13.45 ns). The boot-load current is that of `vdda`;
+misses 8 ns at every corner (8.40 to 13.45 ns). The boot-load current is that of `vdda`;
 the logic's own current is not simulated.
 
 The threshold bench also prints figures of the project's own. In a `signoff sim` run at tt
@@ -119,11 +119,11 @@ CPU time is for one run of one thread at tt, measured here with `time` on `signo
 | Bench | Circuit | Prints | CPU time at tt |
 |---|---|---|---|
 | `threshold` | one column with its bias generator, timer, word-line drivers, 16 cells and the gate loads of the other 15 columns; a bisection of 10 steps in each order of the two reads before the cell under test | `r_flip_kohm`, `offset_pct`, `headroom_mv`, `vcm_eq_mv`, `history_shift_pct` | 34 s (31 s on average for a mismatch sample) |
-| `access` | the same column reading blown, intact, blown, with `dout` preset opposite | `t_intact_ns`, `t_blown_ns`, `dout_hold_ok` | 3 s |
+| `access` | the same column reading blown, intact, blown, with `dout` preset opposite | `t_intact_ns`, `t_blown_ns`, `dout_hold_ok` | 3 s (0.2 ns steps) |
 | `wake` | the whole macro with the logic in d_cosim, held in reset, released just after a clock edge, through a full load | `i_pd_ua`, `t_wake_ns` | 7 min 45 s |
 | `boot` | the whole macro with the logic in d_cosim, one full load of pattern `pattern` | `bits_correct`, `i_avg_ma` | 6 min 50 s |
 
-The whole CI run of commit f288d21 took 28 minutes on 8 cores, 193 CPU minutes in all.
+The whole CI run of commit 79ecfed took 29 minutes on 8 cores, 198 CPU minutes in all.
 Nearly all of it goes to the 200 threshold runs (five corners of 40 mismatch samples) and
 the 17 whole-macro runs of `boot` and `wake`.
 
