@@ -1,14 +1,30 @@
 import math
 import os
+import subprocess
 import sys
 
 TSTOP = 130e-9
-BRACKET = (5e3, 80e3)
-STEPS = 10
+BRACKET = (10e3, 40e3)
+STEPS = 9
 ORDERS = (1, 2)
-HEADROOM_DEVICES = ("xclamp.xnc", "xclamp.xnr", "xmirror.xp1", "xmirror.xp1c", "xmirror.xp2",
-                    "xmirror.xp2c", "xmirror.xp4", "xmirror.xp4c", "xmirror.xp5", "xmirror.xp5c",
-                    "xmirror.xn4", "xmirror.xn7")
+
+# Clamp and mirror devices, with the nets above and below them. Every net is a column port or
+# is labelled in the column's layout, so the figures hold for the extracted column too.
+HEADROOM_DEVICES = {
+    "xclamp.xnc": ("v(xcol.dc)", "v(bl)"),
+    "xclamp.xnr": ("v(xcol.dr)", "v(rl)"),
+    "xmirror.xp1": ("v(vdda)", "v(xcol.sc1)"),
+    "xmirror.xp1c": ("v(xcol.sc1)", "v(xcol.dc)"),
+    "xmirror.xp2": ("v(vdda)", "v(xcol.sc2)"),
+    "xmirror.xp2c": ("v(xcol.sc2)", "v(xcol.a)"),
+    "xmirror.xp4": ("v(vdda)", "v(xcol.sr1)"),
+    "xmirror.xp4c": ("v(xcol.sr1)", "v(xcol.dr)"),
+    "xmirror.xp5": ("v(vdda)", "v(xcol.sr2)"),
+    "xmirror.xp5c": ("v(xcol.sr2)", "v(xcol.b)"),
+    "xmirror.xn4": ("v(xcol.b)", None),
+    "xmirror.xn7": ("v(xcol.a)", None),
+}
+RESCAP = {"low": "low", "high": "high", "typ": "typical", "": "typical"}
 
 
 class MeasureError(Exception):
@@ -141,8 +157,19 @@ def sample(time, values, at):
     return values[-1]
 
 
-def strobe_figures(path):
-    """Offset, headroom and common mode of the third read of the flip-point run, at the strobe."""
+def average(time, values, start, stop):
+    """Mean of a piecewise-linear waveform from start to stop."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s outside the data")
+    points = [start] + [t for t in time if start < t < stop] + [stop]
+    levels = [sample(time, values, t) for t in points]
+    area = sum((b - a) * (u + v) / 2 for a, b, u, v in zip(points, points[1:], levels, levels[1:]))
+    return area / (stop - start)
+
+
+def strobe_state(path):
+    """Offset, common mode and each clamp and mirror device's Vds at the strobe of the
+    flip-point run's third read."""
     scale, columns = read_table(path)
     time = columns[scale]
     supply = column(columns, "v(vdda)")
@@ -152,22 +179,87 @@ def strobe_figures(path):
     release = crossing(time, column(columns, "v(equalise)"), half, 3, False)
     if not release < strobe:
         raise MeasureError("eq released after sae rose")
-    cell = sample(time, column(columns, "@r.xcells.xf2.rbody[i]"), strobe)
-    reference = sample(time, column(columns, "@r.xcol.xclamp.xrf.x0.rbody[i]"), strobe)
+    # The latch decides on the charge that the difference current leaves between the release
+    # of eq and the strobe, and a current read at one instant carries the integrator's ringing.
+    cell = average(time, column(columns, "@r.xcells.xf2.rbody[i]"), release, strobe)
+    reference = average(time, column(columns, "i(vref_source)"), release, strobe)
     if not (cell > 0 and reference > 0):
         raise MeasureError(f"cell {cell:g} A and reference {reference:g} A must both flow down")
-    margins = []
-    for device in HEADROOM_DEVICES:
-        kind = "nfet_01v8" if ".xn" in device else "pfet_01v8_lvt"
-        stem = f"@m.xcol.{device}.msky130_fd_pr__{kind}"
-        vds = sample(time, column(columns, stem + "[vds]"), strobe)
-        vdsat = sample(time, column(columns, stem + "[vdsat]"), strobe)
-        margins.append(abs(vds) - abs(vdsat))
+    vds = {}
+    for device, (high, low) in HEADROOM_DEVICES.items():
+        below = sample(time, column(columns, low), strobe) if low else 0.0
+        vds[device] = sample(time, column(columns, high), strobe) - below
     return {
         "offset_pct": (cell - reference) / reference * 100,
-        "headroom_mv": least(margins) * 1000,
         "vcm_eq_mv": sample(time, column(columns, "v(xcol.a)"), release) * 1000,
+        "v_a": sample(time, column(columns, "v(xcol.a)"), strobe),
+        "v_b": sample(time, column(columns, "v(xcol.b)"), strobe),
+        "vds": vds,
     }
+
+
+def read_vdsat(path):
+    """Saturation voltages from the schematic operating-point run's log."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    vdsat = {}
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if words[:1] != ["vdsat"]:
+                continue
+            try:
+                if len(words) != 3:
+                    raise ValueError
+                vdsat[words[1]] = abs(float(words[2]))
+            except ValueError:
+                raise MeasureError(f"{path}: unreadable line: {line.strip()!r}") from None
+    missing = [device for device in HEADROOM_DEVICES if device not in vdsat]
+    if missing:
+        raise MeasureError(f"{path}: no saturation voltage for {', '.join(missing)}")
+    return vdsat
+
+
+def schematic_vdsat(folder, r_flip, v_a, v_b):
+    """Run the schematic blocks to their operating point at this run's corner, since the
+    extracted column has lost its device names."""
+    try:
+        process = os.environ["SIGNOFF_PROCESS"]
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        rescap = RESCAP[os.environ.get("SIGNOFF_RES", "")]
+        if RESCAP[os.environ.get("SIGNOFF_CAP", "")] != rescap:
+            raise KeyError("SIGNOFF_CAP")
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"no corner for the operating point: {error}") from None
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    lines = ["* Skifuse mirror compliance: schematic operating point",
+             ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    models = [f"continuous/parameters_fet_{process}.spice", "continuous/parameters_res_nom.spice",
+              "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
+              "continuous/models_fet.spice", "continuous/models_diodes.spice",
+              "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
+              f"corners/{process}.spice", f"rescap/res_{rescap}__cap_{rescap}.spice",
+              f"rescap/res_{rescap}__cap_{rescap}__lin.spice"]
+    lines += [f".include {os.path.join(kit, model)}" for model in models]
+    lines += [f".temp {temp:g}", f".param vdd={vdd:g} r_flip={r_flip:.6g} v_a={v_a:.6g} v_b={v_b:.6g}",
+              f".include {os.path.join(root, 'benches', 'headroom_op.sp')}"]
+    deck = os.path.join(folder, "headroom_op.cir")
+    with open(deck, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    log = os.path.join(folder, "headroom_op.log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=root, stdout=handle,
+                                stderr=subprocess.STDOUT, timeout=300)
+    if result.returncode != 0:
+        raise MeasureError(f"the operating-point run failed, see {log}")
+    return read_vdsat(log)
+
+
+def headroom(vds, vdsat):
+    """Least Vds - Vdsat of the clamp and mirror devices, in volts."""
+    return least([abs(vds[device]) - vdsat[device] for device in HEADROOM_DEVICES])
 
 
 def least(values):
@@ -176,10 +268,14 @@ def least(values):
     return min(values)
 
 
-def threshold(folder):
+def threshold(folder, vdsat=schematic_vdsat):
     steps, brackets, final = read_steps(os.path.join(folder, "threshold_steps.txt"))
     flips = flip_points(steps, brackets, final)
-    figures = strobe_figures(os.path.join(folder, "threshold_final.txt"))
+    state = strobe_state(os.path.join(folder, "threshold_final.txt"))
+    saturation = vdsat(folder, flips[1], state["v_a"], state["v_b"])
+    figures = {"offset_pct": state["offset_pct"],
+               "headroom_mv": headroom(state["vds"], saturation) * 1000,
+               "vcm_eq_mv": state["vcm_eq_mv"]}
     after_blown, after_intact = flips[1], flips[2]
     lines = [
         f"r_flip_kohm = {after_blown / 1e3:.4f}",

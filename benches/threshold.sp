@@ -4,20 +4,9 @@
 .param rf0=2k rf1=200k rf2=20k
 .include benches/column_fixture.sp
 
-.save v(vdda) v(sentinel) v(dout) v(sae) v(equalise) v(xcol.a) v(xcol.b)
-.save @r.xcells.xf2.rbody[i] @r.xcol.xclamp.xrf.x0.rbody[i]
-.save @m.xcol.xclamp.xnc.msky130_fd_pr__nfet_01v8[vds] @m.xcol.xclamp.xnc.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xcol.xclamp.xnr.msky130_fd_pr__nfet_01v8[vds] @m.xcol.xclamp.xnr.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xcol.xmirror.xp1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-.save @m.xcol.xmirror.xp1c.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp1c.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-.save @m.xcol.xmirror.xp2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-.save @m.xcol.xmirror.xp2c.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp2c.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-.save @m.xcol.xmirror.xp4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-.save @m.xcol.xmirror.xp4c.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp4c.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-.save @m.xcol.xmirror.xp5.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp5.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-.save @m.xcol.xmirror.xp5c.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp5c.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-.save @m.xcol.xmirror.xn4.msky130_fd_pr__nfet_01v8[vds] @m.xcol.xmirror.xn4.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xcol.xmirror.xn7.msky130_fd_pr__nfet_01v8[vds] @m.xcol.xmirror.xn7.msky130_fd_pr__nfet_01v8[vdsat]
+* Only ports and nets that the column's layout labels, so the extracted column reads alike.
+.save v(vdda) v(sentinel) v(dout) v(sae) v(equalise) v(bl) v(rl) i(vref_source) @r.xcells.xf2.rbody[i]
+.save v(xcol.a) v(xcol.b) v(xcol.dc) v(xcol.dr) v(xcol.sc1) v(xcol.sc2) v(xcol.sr1) v(xcol.sr2)
 
 .control
 set wr_singlescale
@@ -35,10 +24,10 @@ foreach order 1 2
     alter r.xcells.xf0.rbody = 200e3
     alter r.xcells.xf1.rbody = 2e3
   end
-  let rlo = 5e3
-  let rhi = 80e3
+  let rlo = 10e3
+  let rhi = 40e3
   let k = 0
-  while k < 10
+  while k < 9
     if k = 0
       let rr = rlo
     else
@@ -85,6 +74,6 @@ if v(sentinel)[0] lt 0.99*v(vdda)[0]
 end
 let tend = time[length(time)-1]
 echo "final $rflip $curplot $&tend" >> threshold_steps.txt
-wrdata threshold_final.txt v(vdda) v(sae) v(equalise) v(xcol.a) @r.xcells.xf2.rbody[i] @r.xcol.xclamp.xrf.x0.rbody[i] @m.xcol.xclamp.xnc.msky130_fd_pr__nfet_01v8[vds] @m.xcol.xclamp.xnc.msky130_fd_pr__nfet_01v8[vdsat] @m.xcol.xclamp.xnr.msky130_fd_pr__nfet_01v8[vds] @m.xcol.xclamp.xnr.msky130_fd_pr__nfet_01v8[vdsat] @m.xcol.xmirror.xp1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcol.xmirror.xp1c.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp1c.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcol.xmirror.xp2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp2.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcol.xmirror.xp2c.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp2c.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcol.xmirror.xp4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp4.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcol.xmirror.xp4c.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp4c.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcol.xmirror.xp5.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp5.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcol.xmirror.xp5c.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcol.xmirror.xp5c.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcol.xmirror.xn4.msky130_fd_pr__nfet_01v8[vds] @m.xcol.xmirror.xn4.msky130_fd_pr__nfet_01v8[vdsat] @m.xcol.xmirror.xn7.msky130_fd_pr__nfet_01v8[vds] @m.xcol.xmirror.xn7.msky130_fd_pr__nfet_01v8[vdsat]
+wrdata threshold_final.txt v(vdda) v(sae) v(equalise) v(bl) v(rl) i(vref_source) @r.xcells.xf2.rbody[i] v(xcol.a) v(xcol.b) v(xcol.dc) v(xcol.dr) v(xcol.sc1) v(xcol.sc2) v(xcol.sr1) v(xcol.sr2)
 .endc
 .end

@@ -5,7 +5,7 @@ WORDS = 16
 BITS = 16
 HERE = Path(__file__).resolve().parent
 ACCESS = "on-resistance small beside the intact fuse"
-DUMMY = "held off, a cell's drain load and leakage"
+DUMMY = "held off, a cell's load and leakage"
 
 
 def header():
@@ -41,9 +41,11 @@ def column():
         lines.append(f"xf{word} bl c{word} fuse r={{r{word}}}")
 
     lines += ["", "* REFERENCE DUMMIES",
-              "* The replica of the selected cell is placed in the clamp block, so 15 here."]
+              "* The replica of the selected cell is placed in the clamp block, so 15 here. Each has",
+              "* an intact fuse, so the reference line carries the same fuse heads as the bit line."]
     for dummy in range(1, WORDS):
-        lines.append(nfet(f"xd{dummy}", "rl", "vssa", DUMMY))
+        lines.append(nfet(f"xd{dummy}", f"d{dummy}", "vssa", DUMMY))
+        lines.append(f"xfd{dummy} rl d{dummy} fuse r=2k")
 
     lines += ["", "* WIRE ESTIMATES",
               "* about 150 um of met1 each for 16 cells at 3 um pitch and the run to the sense path,",
