@@ -31,7 +31,7 @@ vwlh wlnh_s 0 {vdd}
 rwlh wlnh_s wlnh 100
 
 * MACRO BLOCKS
-xbg vdda 0 ibias pd ib0 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ibt bias_generator
+xbg 0 ibias pd ib0 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ibt bias_generator
 rib1 vdda ib1 6k $ stands in for 15 column bias inputs near vdda - 0.9 V
 xtimer vdda 0 pd rd ibt equalise equalise_n sae sae_n sense_timer
 xd0 vdda 0 wln0 wl0 wordline_driver

@@ -2,7 +2,7 @@
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 
 * BIAS AND TIMING
-xbias vdda vssa ibias pd ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15 ibt bias_generator
+xbias vssa ibias pd ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15 ibt bias_generator
 xtimer vdda vssa pd rd ibt eq eq_n sae sae_n sense_timer
 
 * WORD LINES

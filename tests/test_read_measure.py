@@ -7,12 +7,31 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import read_measure as rm  # noqa: E402
 
-DEVICES = rm.HEADROOM_DEVICES
+DEVICES = list(rm.HEADROOM_DEVICES)
+NETS = ["v(bl)", "v(rl)", "v(xcol.dc)", "v(xcol.dr)", "v(xcol.sc1)", "v(xcol.sc2)", "v(xcol.sr1)",
+        "v(xcol.sr2)", "v(xcol.a)", "v(xcol.b)"]
+VDSAT = 0.3
 
 
-def stem(device):
-    kind = "nfet_01v8" if ".xn" in device else "pfet_01v8_lvt"
-    return f"@m.xcol.{device}.msky130_fd_pr__{kind}"
+def levels(margins):
+    """Net voltages that give each device |Vds| = VDSAT + its margin: the clamps and PMOS stack
+    from the rails, A and B from the NMOS sinks."""
+    m = margins
+    vdd = 1.8
+    sc1 = vdd - (VDSAT + m["xmirror.xp1"])
+    sr1 = vdd - (VDSAT + m["xmirror.xp4"])
+    sc2 = vdd - (VDSAT + m["xmirror.xp2"])
+    sr2 = vdd - (VDSAT + m["xmirror.xp5"])
+    dc = sc1 - (VDSAT + m["xmirror.xp1c"])
+    dr = sr1 - (VDSAT + m["xmirror.xp4c"])
+    return {"v(bl)": dc - (VDSAT + m["xclamp.xnc"]), "v(rl)": dr - (VDSAT + m["xclamp.xnr"]),
+            "v(xcol.dc)": dc, "v(xcol.dr)": dr, "v(xcol.sc1)": sc1, "v(xcol.sc2)": sc2,
+            "v(xcol.sr1)": sr1, "v(xcol.sr2)": sr2,
+            "v(xcol.a)": VDSAT + m["xmirror.xn7"], "v(xcol.b)": VDSAT + m["xmirror.xn4"]}
+
+
+def fixed_vdsat(folder, r_flip, v_a, v_b):
+    return {device: VDSAT for device in DEVICES}
 
 
 def write_steps(folder, flip_blown, flip_intact, inverted=False, plots=None, tend=130e-9):
@@ -35,14 +54,15 @@ def write_steps(folder, flip_blown, flip_intact, inverted=False, plots=None, ten
         handle.write("\n".join(lines) + "\n")
 
 
-def write_final(folder, strobe=120e-9, release=112e-9, margins=None, cell=10.5e-6, reference=10e-6):
-    """sae rises through 0.9 V at strobe and falls at 130 ns; the cell current ramps so that only the
-    strobe time gives the stated value."""
+def write_final(folder, strobe=120e-9, release=112e-9, margins=None, cell=10.5e-6, reference=10e-6,
+                ringing=0.0):
+    """sae rises through 0.18 V at strobe and falls 10 ns later; eq falls at release. The cell
+    current is cell from release to strobe and 5 uA elsewhere, so only the integration window
+    gives the stated mean. The reference current rings by +-ringing, a whole number of periods
+    within the window. A rises by 10 mV a ns until 0.5 ns before the strobe, and B holds still."""
     margins = margins or {device: 0.1 + 0.01 * i for i, device in enumerate(DEVICES)}
-    names = ["time", "v(vdda)", "v(sae)", "v(equalise)", "v(xcol.a)", "@r.xcells.xf2.rbody[i]",
-             "@r.xcol.xclamp.xrf.x0.rbody[i]"]
-    for device in DEVICES:
-        names += [stem(device) + "[vds]", stem(device) + "[vdsat]"]
+    nets = levels(margins)
+    names = ["time", "v(vdda)", "v(sae)", "v(equalise)", "i(vref_source)", "@r.xcells.xf2.rbody[i]"] + NETS
     rows = []
     for i in range(1501):
         t = i * 0.1e-9
@@ -55,11 +75,15 @@ def write_final(folder, strobe=120e-9, release=112e-9, margins=None, cell=10.5e-
         eq = 1.8
         for start in (12e-9, 62e-9, release):
             eq = min(eq, max(edge(start, False), edge(start + 20e-9, True)))
-        ramp = (t - strobe) * 1e3 * 1e-6
-        row = [t, 1.8, sae, eq, 0.8 + (t - release) * 1e7, cell + ramp, reference]
-        for device in DEVICES:
-            sign = 1 if ".xn" in device else -1
-            row += [sign * (0.3 + margins[device]), sign * 0.3]
+        inside = release <= t <= strobe
+        period = (strobe - release) / 4
+        ring = ringing * math.sin(2 * math.pi * (t - release) / period) if inside else 0.0
+        row = [t, 1.8, sae, eq, reference + ring, cell if inside else 5e-6]
+        for net in NETS:
+            value = nets[net]
+            if net == "v(xcol.a)":
+                value += min(0.0, t - strobe + 0.5e-9) * 1e7
+            row.append(value)
         rows.append(row)
     with open(os.path.join(folder, "threshold_final.txt"), "w") as handle:
         handle.write(" ".join(names) + "\n")
@@ -78,29 +102,35 @@ def figures(lines):
 def test_known_flip_points_and_strobe_figures(tmp_path):
     write_steps(tmp_path, 23.7e3, 19.2e3)
     write_final(tmp_path)
-    got = figures(rm.threshold(str(tmp_path)))
-    step = 16 ** (1 / 2 ** (rm.STEPS - 2))
+    got = figures(rm.threshold(str(tmp_path), vdsat=fixed_vdsat))
+    step = 4 ** (1 / 2 ** (rm.STEPS - 2))
     assert got["r_flip_after_blown_kohm"][0] == pytest.approx(23.7, rel=step - 1)
     assert got["r_flip_after_intact_kohm"][0] == pytest.approx(19.2, rel=step - 1)
     assert sorted(got["r_flip_kohm"]) == sorted(got["r_flip_after_blown_kohm"] + got["r_flip_after_intact_kohm"])
     assert got["history_shift_pct"][0] == pytest.approx((19.2 - 23.7) / 23.7 * 100, abs=2.5)
     assert got["offset_pct"][0] == pytest.approx(5.0, abs=0.05)
     assert got["headroom_mv"][0] == pytest.approx(100.0, abs=0.01)
-    assert got["vcm_eq_mv"][0] == pytest.approx(800.0, abs=2)
+    assert got["vcm_eq_mv"][0] == pytest.approx(levels_a(release=112e-9, strobe=120e-9), abs=2)
+
+
+def levels_a(release, strobe):
+    """A at the release of eq, in mV, for the default margins."""
+    margins = {device: 0.1 + 0.01 * i for i, device in enumerate(DEVICES)}
+    return (levels(margins)["v(xcol.a)"] + (release - strobe + 0.5e-9) * 1e7) * 1000
 
 
 def test_offset_sign(tmp_path):
     write_steps(tmp_path, 23.7e3, 19.2e3)
     write_final(tmp_path, cell=9.5e-6)
-    assert figures(rm.threshold(str(tmp_path)))["offset_pct"][0] == pytest.approx(-5.0, abs=0.05)
+    assert figures(rm.threshold(str(tmp_path), vdsat=fixed_vdsat))["offset_pct"][0] == pytest.approx(-5.0, abs=0.05)
 
 
 def test_strobe_is_the_third_rising_edge(tmp_path):
     write_steps(tmp_path, 23.7e3, 19.2e3)
     write_final(tmp_path, strobe=125e-9, release=118e-9)
-    got = figures(rm.threshold(str(tmp_path)))
+    got = figures(rm.threshold(str(tmp_path), vdsat=fixed_vdsat))
     assert got["offset_pct"][0] == pytest.approx(5.0, abs=0.05)
-    assert got["vcm_eq_mv"][0] == pytest.approx(800.0, abs=2)
+    assert got["vcm_eq_mv"][0] == pytest.approx(levels_a(release=118e-9, strobe=125e-9), abs=2)
 
 
 @pytest.mark.parametrize("worst", [DEVICES[0], DEVICES[-1]])
@@ -109,37 +139,37 @@ def test_headroom_takes_the_least_in_either_place(tmp_path, worst):
     margins[worst] = 0.05
     write_steps(tmp_path, 23.7e3, 19.2e3)
     write_final(tmp_path, margins=margins)
-    assert figures(rm.threshold(str(tmp_path)))["headroom_mv"][0] == pytest.approx(50.0, abs=0.01)
+    assert figures(rm.threshold(str(tmp_path), vdsat=fixed_vdsat))["headroom_mv"][0] == pytest.approx(50.0, abs=0.01)
 
 
 def test_inverted_reading_fails(tmp_path):
     write_steps(tmp_path, 23.7e3, 19.2e3, inverted=True)
     write_final(tmp_path)
     with pytest.raises(rm.MeasureError, match="bracket"):
-        rm.threshold(str(tmp_path))
+        rm.threshold(str(tmp_path), vdsat=fixed_vdsat)
 
 
 def test_bracket_that_never_flips_fails(tmp_path):
     write_steps(tmp_path, 100e3, 19.2e3)
     write_final(tmp_path)
     with pytest.raises(rm.MeasureError, match="bracket"):
-        rm.threshold(str(tmp_path))
+        rm.threshold(str(tmp_path), vdsat=fixed_vdsat)
 
 
 def test_reused_plot_fails(tmp_path):
-    plots = [f"tran{i}" for i in range(1, 21)]
+    plots = [f"tran{i}" for i in range(1, 2 * rm.STEPS + 1)]
     plots[5] = plots[4]
     write_steps(tmp_path, 23.7e3, 19.2e3, plots=plots)
     write_final(tmp_path)
     with pytest.raises(rm.MeasureError, match="reused"):
-        rm.threshold(str(tmp_path))
+        rm.threshold(str(tmp_path), vdsat=fixed_vdsat)
 
 
 def test_short_run_fails(tmp_path):
     write_steps(tmp_path, 23.7e3, 19.2e3, tend=100e-9)
     write_final(tmp_path)
     with pytest.raises(rm.MeasureError, match="short"):
-        rm.threshold(str(tmp_path))
+        rm.threshold(str(tmp_path), vdsat=fixed_vdsat)
 
 
 def test_garbled_line_fails(tmp_path):
@@ -148,15 +178,15 @@ def test_garbled_line_fails(tmp_path):
     path = tmp_path / "threshold_steps.txt"
     path.write_text(path.read_text().replace("step 1 4 ", "step 1 4 x", 1))
     with pytest.raises(rm.MeasureError, match="unreadable"):
-        rm.threshold(str(tmp_path))
+        rm.threshold(str(tmp_path), vdsat=fixed_vdsat)
 
 
 def test_missing_files_fail(tmp_path):
     with pytest.raises(rm.MeasureError, match="missing"):
-        rm.threshold(str(tmp_path))
+        rm.threshold(str(tmp_path), vdsat=fixed_vdsat)
     write_steps(tmp_path, 23.7e3, 19.2e3)
     with pytest.raises(rm.MeasureError, match="missing"):
-        rm.threshold(str(tmp_path))
+        rm.threshold(str(tmp_path), vdsat=fixed_vdsat)
 
 
 def test_missing_vector_fails(tmp_path):
@@ -166,9 +196,103 @@ def test_missing_vector_fails(tmp_path):
     text = path.read_text().replace("v(sae)", "v(sax)", 1)
     path.write_text(text)
     with pytest.raises(rm.MeasureError, match="no vector"):
-        rm.threshold(str(tmp_path))
+        rm.threshold(str(tmp_path), vdsat=fixed_vdsat)
 
 
 def test_command_line_prints_nothing_on_failure(tmp_path, capsys):
     assert rm.main(["read_measure.py", "threshold", str(tmp_path)]) == 1
     assert "=" not in capsys.readouterr().out
+
+
+def test_offset_is_the_mean_over_the_integration_window(tmp_path):
+    write_steps(tmp_path, 23.7e3, 19.2e3)
+    write_final(tmp_path, ringing=3e-6)
+    got = figures(rm.threshold(str(tmp_path), vdsat=fixed_vdsat))
+    assert got["offset_pct"][0] == pytest.approx(5.0, abs=0.1)
+
+
+@pytest.mark.parametrize("device", [DEVICES[1], DEVICES[-2]])
+def test_headroom_uses_each_device_own_vdsat(tmp_path, device):
+    write_steps(tmp_path, 23.7e3, 19.2e3)
+    write_final(tmp_path, margins={name: 0.2 for name in DEVICES})
+
+    def one_high(folder, r_flip, v_a, v_b):
+        values = {name: VDSAT for name in DEVICES}
+        values[device] = VDSAT + 0.25
+        return values
+
+    got = figures(rm.threshold(str(tmp_path), vdsat=one_high))
+    assert got["headroom_mv"][0] == pytest.approx(-50.0, abs=0.01)
+
+
+def test_operating_point_gets_the_flip_point_and_strobe_levels(tmp_path):
+    write_steps(tmp_path, 23.7e3, 19.2e3)
+    write_final(tmp_path)
+    seen = []
+
+    def record(folder, r_flip, v_a, v_b):
+        seen.append((r_flip, v_a, v_b))
+        return fixed_vdsat(folder, r_flip, v_a, v_b)
+
+    rm.threshold(str(tmp_path), vdsat=record)
+    margins = {device: 0.1 + 0.01 * i for i, device in enumerate(DEVICES)}
+    r_flip, v_a, v_b = seen[0]
+    assert r_flip == pytest.approx(23.7e3, rel=0.011)
+    assert v_a == pytest.approx(levels(margins)["v(xcol.a)"], abs=1e-3)
+    assert v_b == pytest.approx(levels(margins)["v(xcol.b)"], abs=1e-3)
+
+
+def test_average_of_a_ramp():
+    time = [0.0, 1.0, 2.0, 3.0]
+    values = [0.0, 1.0, 2.0, 3.0]
+    assert rm.average(time, values, 0.5, 2.5) == pytest.approx(1.5)
+    assert rm.average(time, [0.0, 2.0, 0.0, 2.0], 0.0, 2.0) == pytest.approx(1.0)
+    with pytest.raises(rm.MeasureError, match="outside"):
+        rm.average(time, values, 2.0, 4.0)
+
+
+def write_vdsat_log(folder, skip=None, garble=None):
+    lines = ["Circuit: mirror compliance", ""]
+    for i, device in enumerate(DEVICES):
+        if device == skip:
+            continue
+        value = "x.y" if device == garble else f"{-0.1 - 0.01 * i:.4f}"
+        lines.append(f"vdsat {device} {value}")
+    path = folder / "headroom_op.log"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_vdsat_log_known_answer(tmp_path):
+    values = rm.read_vdsat(write_vdsat_log(tmp_path))
+    assert values[DEVICES[0]] == pytest.approx(0.1)
+    assert values[DEVICES[-1]] == pytest.approx(0.1 + 0.01 * (len(DEVICES) - 1))
+
+
+def test_vdsat_log_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(rm.MeasureError, match="missing"):
+        rm.read_vdsat(tmp_path / "headroom_op.log")
+    with pytest.raises(rm.MeasureError, match="no saturation voltage"):
+        rm.read_vdsat(write_vdsat_log(tmp_path, skip=DEVICES[3]))
+    with pytest.raises(rm.MeasureError, match="unreadable"):
+        rm.read_vdsat(write_vdsat_log(tmp_path, garble=DEVICES[5]))
+
+
+def test_operating_point_needs_its_corner(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_PROCESS", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_RES", "SIGNOFF_CAP"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(rm.MeasureError, match="no corner"):
+        rm.schematic_vdsat(str(tmp_path), 20e3, 0.7, 0.7)
+
+
+def test_operating_point_runs_the_schematic(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_RES", "typ")
+    monkeypatch.setenv("SIGNOFF_CAP", "typ")
+    values = rm.schematic_vdsat(str(tmp_path), 20e3, 0.7, 0.7)
+    assert all(0.03 < value < 0.6 for value in values.values())
+    # the long mirror devices run at a higher overdrive than their wide cascodes
+    assert values["xmirror.xp1"] > values["xmirror.xp1c"]
+    assert values["xmirror.xp4"] > values["xmirror.xp4c"]
