@@ -1,7 +1,7 @@
 CONFIG := signoff/skifuse.toml
 CORNER ?= tt
 
-.PHONY: all rtl generated check-generated test boot sim signoff clean
+.PHONY: all rtl generated check-generated test boot sim signoff layout clean
 
 all: rtl
 
@@ -39,6 +39,11 @@ sim: rtl
 
 signoff: rtl
 	signoff run $(CONFIG)
+
+# LAYOUT
+
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/column.tcl
 
 clean:
 	rm -rf build
