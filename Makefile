@@ -1,7 +1,8 @@
 CONFIG := signoff/skifuse.toml
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: all rtl generated check-generated test boot sim signoff layout clean
+.PHONY: all rtl generated check-generated test boot sim signoff layout layout-plot crossings clean
 
 all: rtl
 
@@ -44,6 +45,18 @@ signoff: rtl
 
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/column.tcl
+
+# The committed picture of the column for the README
+layout-plot: layout
+	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/column.gds -rd png=doc/column_layout.png
+
+# CROSSINGS
+# Once, outside CI: the shortest benches at the crossings of the specification's ranges.
+
+CROSSINGS := ss_cold_typ,ff_hot_low_vdd,ff_hot_rc_high,ss_cold_rc_low
+
+crossings: rtl layout
+	signoff sim benches/crossings.toml access threshold wake --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 clean:
 	rm -rf build

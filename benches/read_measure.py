@@ -6,7 +6,6 @@ import sys
 TSTOP = 130e-9
 BRACKET = (10e3, 40e3)
 STEPS = 9
-ORDERS = (1, 2)
 
 # Clamp and mirror devices, with the nets above and below them. Every net is a column port or
 # is labelled in the column's layout, so the figures hold for the extracted column too.
@@ -32,15 +31,18 @@ class MeasureError(Exception):
 
 
 def read_steps(path):
-    """Steps, brackets and the flip-point run, as the deck's echo lines give them."""
+    """Order count, steps, brackets and the plot of the strobe-figure run, as the deck's echo
+    lines give them."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: missing")
-    steps, brackets, final = {}, {}, None
+    orders, steps, brackets, final = None, {}, {}, None
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             words = line.split()
             try:
-                if words and words[0] == "step" and len(words) == 8:
+                if words and words[0] == "orders" and len(words) == 2 and orders is None:
+                    orders = int(float(words[1]))
+                elif words and words[0] == "step" and len(words) == 8:
                     order, k = int(words[1]), int(words[2])
                     if (order, k) in steps:
                         raise MeasureError(f"{path}:{number}: step {order} {k} twice")
@@ -48,13 +50,15 @@ def read_steps(path):
                                        "dout": float(words[6]), "vdd": float(words[7])}
                 elif words and words[0] == "bracket" and len(words) == 4:
                     brackets[int(words[1])] = (float(words[2]), float(words[3]))
-                elif words and words[0] == "final" and len(words) == 4 and final is None:
-                    final = {"r": float(words[1]), "plot": words[2], "tend": float(words[3])}
+                elif words and words[0] == "final" and len(words) == 2 and final is None:
+                    final = words[1]
                 else:
                     raise MeasureError(f"{path}:{number}: unreadable line: {line.strip()!r}")
             except ValueError:
                 raise MeasureError(f"{path}:{number}: unreadable line: {line.strip()!r}") from None
-    return steps, brackets, final
+    if orders not in (1, 2):
+        raise MeasureError(f"{path}: no order count of 1 or 2")
+    return orders, steps, brackets, final
 
 
 def check_run(plot, tend, seen, where):
@@ -71,10 +75,12 @@ def reads_blown(step):
     return step["dout"] > step["vdd"] / 2
 
 
-def flip_points(steps, brackets, final):
+def flip_points(orders, steps, brackets, final):
     """Replay each bisection and return its flip point, in ohms, by order."""
     seen, flips = set(), {}
-    for order in ORDERS:
+    if any(order > orders for order, _ in steps):
+        raise MeasureError(f"steps of more than {orders} order(s)")
+    for order in range(1, orders + 1):
         low, high = BRACKET
         for k in range(STEPS):
             where = f"order {order} step {k}"
@@ -96,11 +102,8 @@ def flip_points(steps, brackets, final):
                                             for a, b in zip(brackets[order], (low, high))):
             raise MeasureError(f"order {order}: bracket line disagrees with the steps")
         flips[order] = math.sqrt(low * high)
-    if final is None:
-        raise MeasureError("no flip-point run")
-    check_run(final["plot"], final["tend"], seen, "flip-point run")
-    if not math.isclose(final["r"], flips[1], rel_tol=1e-5):
-        raise MeasureError("flip-point run is not at the flip point")
+    if final != steps[1, STEPS - 1]["plot"]:
+        raise MeasureError("the strobe figures do not come from the last step of order 1")
     return flips
 
 
@@ -268,22 +271,23 @@ def least(values):
     return min(values)
 
 
-def threshold(folder, vdsat=schematic_vdsat):
-    steps, brackets, final = read_steps(os.path.join(folder, "threshold_steps.txt"))
-    flips = flip_points(steps, brackets, final)
+def threshold(folder, vdsat=schematic_vdsat, orders_asked=None):
+    orders, steps, brackets, final = read_steps(os.path.join(folder, "threshold_steps.txt"))
+    if orders_asked is not None and orders != orders_asked:
+        raise MeasureError(f"{orders_asked} order(s) asked for, the deck ran {orders}")
+    flips = flip_points(orders, steps, brackets, final)
     state = strobe_state(os.path.join(folder, "threshold_final.txt"))
     saturation = vdsat(folder, flips[1], state["v_a"], state["v_b"])
     figures = {"offset_pct": state["offset_pct"],
                "headroom_mv": headroom(state["vds"], saturation) * 1000,
                "vcm_eq_mv": state["vcm_eq_mv"]}
-    after_blown, after_intact = flips[1], flips[2]
-    lines = [
-        f"r_flip_kohm = {after_blown / 1e3:.4f}",
-        f"r_flip_kohm = {after_intact / 1e3:.4f}",
-        f"r_flip_after_blown_kohm = {after_blown / 1e3:.4f}",
-        f"r_flip_after_intact_kohm = {after_intact / 1e3:.4f}",
-        f"history_shift_pct = {(after_intact - after_blown) / after_blown * 100:.3f}",
-    ]
+    after_blown = flips[1]
+    lines = [f"r_flip_kohm = {after_blown / 1e3:.4f}", f"r_flip_after_blown_kohm = {after_blown / 1e3:.4f}"]
+    if orders == 2:
+        after_intact = flips[2]
+        lines += [f"r_flip_kohm = {after_intact / 1e3:.4f}",
+                  f"r_flip_after_intact_kohm = {after_intact / 1e3:.4f}",
+                  f"history_shift_pct = {(after_intact - after_blown) / after_blown * 100:.3f}"]
     lines += [f"{name} = {value:.4f}" for name, value in figures.items()]
     return lines
 
@@ -297,8 +301,9 @@ def main(argv):
         print("read_measure: no run folder", file=sys.stderr)
         return 2
     try:
-        lines = threshold(folder)
-    except MeasureError as error:
+        asked = os.environ.get("SIGNOFF_ORDERS")
+        lines = threshold(folder, orders_asked=None if asked is None else int(float(asked)))
+    except (MeasureError, ValueError) as error:
         print(f"read_measure: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

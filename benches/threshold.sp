@@ -4,6 +4,11 @@
 .param rf0=2k rf1=200k rf2=20k
 .include benches/column_fixture.sp
 
+* Order 1 reads intact then blown before the cell under test; orders = 2 repeats the
+* bisection after blown then intact, for the history shift.
+.param orders = 1
+.csparam orders = {orders}
+
 * Only ports and nets that the column's layout labels, so the extracted column reads alike.
 .save v(vdda) v(sentinel) v(dout) v(sae) v(equalise) v(bl) v(rl) i(vref_source) @r.xcells.xf2.rbody[i]
 .save v(xcol.a) v(xcol.b) v(xcol.dc) v(xcol.dr) v(xcol.sc1) v(xcol.sc2) v(xcol.sr1) v(xcol.sr2)
@@ -11,69 +16,59 @@
 .control
 set wr_singlescale
 set wr_vecnames
+echo "orders $&orders" > threshold_steps.txt
 
 * BISECTION
 * Each step is a new transient of three reads; the third reads the fuse under test (word 2).
-* Order 1 reads intact then blown before it, order 2 blown then intact.
+* The strobe figures come from the last step of order 1, within one step of the flip point.
 * benches/read_measure.py checks every step and prints the figures.
 foreach order 1 2
-  if $order = 1
-    alter r.xcells.xf0.rbody = 2e3
-    alter r.xcells.xf1.rbody = 200e3
-  else
-    alter r.xcells.xf0.rbody = 200e3
-    alter r.xcells.xf1.rbody = 2e3
-  end
-  let rlo = 10e3
-  let rhi = 40e3
-  let k = 0
-  while k < 9
-    if k = 0
-      let rr = rlo
+  if $order <= orders
+    if $order = 1
+      alter r.xcells.xf0.rbody = 2e3
+      alter r.xcells.xf1.rbody = 200e3
     else
-      if k = 1
-        let rr = rhi
+      alter r.xcells.xf0.rbody = 200e3
+      alter r.xcells.xf1.rbody = 2e3
+    end
+    let rlo = 10e3
+    let rhi = 40e3
+    let k = 0
+    while k < 9
+      if k = 0
+        let rr = rlo
       else
-        let rr = sqrt(rlo*rhi)
+        if k = 1
+          let rr = rhi
+        else
+          let rr = sqrt(rlo*rhi)
+        end
       end
-    end
-    alter r.xcells.xf2.rbody = $&rr
-    tran 0.2n 130n
-    if v(sentinel)[0] lt 0.99*v(vdda)[0]
-      echo "threshold: the operating point came from the transient fallback, no figure"
-      quit 1
-    end
-    meas tran dq find v(dout) at=128n
-    meas tran vq find v(vdda) at=128n
-    let tend = time[length(time)-1]
-    echo "step $order $&k $&rr $curplot $&tend $&dq $&vq" >> threshold_steps.txt
-    if k > 1
-      if dq > vq/2
-        let rhi = rr
-      else
-        let rlo = rr
+      alter r.xcells.xf2.rbody = $&rr
+      tran 0.2n 130n
+      if v(sentinel)[0] lt 0.99*v(vdda)[0]
+        echo "threshold: the operating point came from the transient fallback, no figure"
+        quit 1
       end
+      meas tran dq find v(dout) at=128n
+      meas tran vq find v(vdda) at=128n
+      let tend = time[length(time)-1]
+      echo "step $order $&k $&rr $curplot $&tend $&dq $&vq" >> threshold_steps.txt
+      if ($order = 1) and (k = 8)
+        wrdata threshold_final.txt v(vdda) v(sae) v(equalise) v(bl) v(rl) i(vref_source) @r.xcells.xf2.rbody[i] v(xcol.a) v(xcol.b) v(xcol.dc) v(xcol.dr) v(xcol.sc1) v(xcol.sc2) v(xcol.sr1) v(xcol.sr2)
+        echo "final $curplot" >> threshold_steps.txt
+      end
+      if k > 1
+        if dq > vq/2
+          let rhi = rr
+        else
+          let rlo = rr
+        end
+      end
+      let k = k + 1
     end
-    let k = k + 1
-  end
-  echo "bracket $order $&rlo $&rhi" >> threshold_steps.txt
-  if $order = 1
-    let rflip = sqrt(rlo*rhi)
-    set rflip = "$&rflip"
+    echo "bracket $order $&rlo $&rhi" >> threshold_steps.txt
   end
 end
-
-* FLIP POINT
-alter r.xcells.xf0.rbody = 2e3
-alter r.xcells.xf1.rbody = 200e3
-alter r.xcells.xf2.rbody = $rflip
-tran 0.2n 130n
-if v(sentinel)[0] lt 0.99*v(vdda)[0]
-  echo "threshold: the operating point came from the transient fallback, no figure"
-  quit 1
-end
-let tend = time[length(time)-1]
-echo "final $rflip $curplot $&tend" >> threshold_steps.txt
-wrdata threshold_final.txt v(vdda) v(sae) v(equalise) v(bl) v(rl) i(vref_source) @r.xcells.xf2.rbody[i] v(xcol.a) v(xcol.b) v(xcol.dc) v(xcol.dr) v(xcol.sc1) v(xcol.sc2) v(xcol.sr1) v(xcol.sr2)
 .endc
 .end

@@ -5,7 +5,8 @@ The architecture was reviewed before any circuit was drawn, by working concrete
 cases through it at the worst corner with real loads. Each row below is a case
 that failed on the architecture as first written, the fix that the circuit now
 carries, and the test or run that covers it. Rows C1 and C2 came from a second
-reading of the architecture and its specification.
+reading of the architecture and its specification, and rows R10 to R14 from a review of
+the layout, model and budget plan after the first schematic had landed.
 
 .. list-table::
    :header-rows: 1
@@ -83,8 +84,8 @@ reading of the architecture and its specification.
      - medium
      - Blown, intact, blown reads with ``dout`` preset opposite and every
        measure delayed to its word-line edge; a 5 to 80 kOhm bracket whose ends
-       must read intact and blown; every step a new plot that reached its stop
-       time.
+       must read intact and blown (now 10 to 40 kOhm in 7 steps, the same 1.1 %
+       resolution); every step a new plot that reached its stop time.
      - ``tests/test_read_measure.py`` (known answer, inverted reading, bracket
        that never flips, reused plot, short run, garbled and missing input).
    * - R9
@@ -113,3 +114,50 @@ reading of the architecture and its specification.
        ``busy`` through a 10 ns turn-on and adds the pin current to
        ``i_pd_ua``.
      - ``power_down_current`` and ``wake`` rows.
+   * - R10
+     - With the drawn column in the benches, the threshold deck's device probes
+       named devices that the flat, renumbered extraction no longer has, so no
+       threshold figure could be read from any run.
+     - high
+     - Benches of the drawn column read only its ports and the nets that its
+       layout labels (``sc1``, ``sc2``, ``sr1``, ``sr2``, ``dc``, ``dr``, ``a``,
+       ``b``). The replica access device's source is the column pin
+       ``ref_source``, tied to ``vssa`` in the core, and the reference current is
+       read through a 0 V source outside the column. ``headroom_mv`` takes Vds
+       from those nets and Vdsat from an operating point of the schematic blocks
+       at the same corner.
+     - ``threshold``, ``offset_sigma``, ``mirror_headroom`` and ``offset_mean``
+       on the extracted column at every corner; ``tests/test_read_measure.py``.
+   * - R11
+     - Both circuit faults patched a schematic that the extraction replaces, so
+       a fault either changed nothing that was simulated or broke LVS.
+     - high
+     - A slip in a column block is planted in the schematic and in the layout
+       script together, and the fault's build step redraws the layout.
+     - ``[[fault]]`` entries of both configurations, run by ``signoff run``.
+   * - R12
+     - The mirror compliance and the systematic offset missed their budgets at
+       three corners: input cascodes short of saturation at ff_hot, output
+       cascodes in triode at sf_hot and fs_cold, and a mean offset of +2.1 to
+       +6.2 %.
+     - high
+     - Input precharge while ``rd`` is low, W 12 cascodes and a 3/8-size
+       ``vcasp`` diode; A and B equalised near one NMOS threshold; dummy fuses
+       on the reference line (notes in ``doc/failures/``).
+     - Project rows ``mirror_headroom`` (at least 0 mV, every corner and sample)
+       and ``offset_mean`` (within 1.5 % at each corner).
+   * - R13
+     - A model whose offset is taken at the transistors' flip point agrees with
+       them by construction, so the agreement row could not fail.
+     - medium
+     - The model's parameters come from block runs away from the flip point.
+     - ``model_threshold``; the model is not built yet and the row is pending.
+   * - R14
+     - A 30 um pitch could not hold one mirror row, and a resistor folded into
+       segments gains about 4 % from its extra heads, which LVS does not see.
+     - medium
+     - Two common-centroid rows of mirror devices in a 40 um pitch. Each poly
+       resistor is one serpentine device from the kit's generator, whose
+       extracted length equals the schematic's.
+     - ``column.area_um2`` in the analog configuration; ``threshold`` on the
+       extracted column.

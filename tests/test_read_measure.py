@@ -34,9 +34,12 @@ def fixed_vdsat(folder, r_flip, v_a, v_b):
     return {device: VDSAT for device in DEVICES}
 
 
-def write_steps(folder, flip_blown, flip_intact, inverted=False, plots=None, tend=130e-9):
-    lines, plot = [], 0
-    for order, flip in ((1, flip_blown), (2, flip_intact)):
+def write_steps(folder, flip_blown, flip_intact=None, inverted=False, plots=None, tend=130e-9,
+                final_step=None):
+    """The deck's step lines for one order, or two where flip_intact is given."""
+    flips = [flip_blown] if flip_intact is None else [flip_blown, flip_intact]
+    lines, plot, final = [f"orders {len(flips)}"], 0, None
+    for order, flip in enumerate(flips, 1):
         low, high = rm.BRACKET
         for k in range(rm.STEPS):
             r = low if k == 0 else high if k == 1 else math.sqrt(low * high)
@@ -44,12 +47,13 @@ def write_steps(folder, flip_blown, flip_intact, inverted=False, plots=None, ten
             plot += 1
             name = plots[plot - 1] if plots else f"tran{plot}"
             lines.append(f"step {order} {k} {r:.9g} {name} {tend:g} {1.8 if blown else 0.0} 1.8")
+            if order == 1 and k == (rm.STEPS - 1 if final_step is None else final_step):
+                final = name
             if k > 1:
                 low, high = (low, r) if blown else (r, high)
+            if order == 1 and k == rm.STEPS - 1:
+                lines.append(f"final {final}")
         lines.append(f"bracket {order} {low:.9g} {high:.9g}")
-        if order == 1:
-            final = math.sqrt(low * high)
-    lines.append(f"final {final:.9g} tran{plot + 1} {tend:g}")
     with open(os.path.join(folder, "threshold_steps.txt"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
@@ -296,3 +300,39 @@ def test_operating_point_runs_the_schematic(tmp_path, monkeypatch):
     # the long mirror devices run at a higher overdrive than their wide cascodes
     assert values["xmirror.xp1"] > values["xmirror.xp1c"]
     assert values["xmirror.xp4"] > values["xmirror.xp4c"]
+
+
+def test_one_order_prints_one_flip_point(tmp_path):
+    write_steps(tmp_path, 23.7e3)
+    write_final(tmp_path)
+    got = figures(rm.threshold(str(tmp_path), vdsat=fixed_vdsat, orders_asked=1))
+    assert got["r_flip_kohm"] == got["r_flip_after_blown_kohm"]
+    assert got["r_flip_kohm"][0] == pytest.approx(23.7, rel=0.011)
+    assert "history_shift_pct" not in got
+
+
+def test_order_count_must_be_the_one_asked(tmp_path):
+    write_steps(tmp_path, 23.7e3)
+    write_final(tmp_path)
+    with pytest.raises(rm.MeasureError, match="asked"):
+        rm.threshold(str(tmp_path), vdsat=fixed_vdsat, orders_asked=2)
+    path = tmp_path / "threshold_steps.txt"
+    path.write_text(path.read_text().replace("orders 1\n", ""))
+    with pytest.raises(rm.MeasureError, match="order count"):
+        rm.threshold(str(tmp_path), vdsat=fixed_vdsat)
+
+
+def test_steps_beyond_the_order_count_fail(tmp_path):
+    write_steps(tmp_path, 23.7e3, 19.2e3)
+    write_final(tmp_path)
+    path = tmp_path / "threshold_steps.txt"
+    path.write_text(path.read_text().replace("orders 2", "orders 1"))
+    with pytest.raises(rm.MeasureError, match="more than 1"):
+        rm.threshold(str(tmp_path), vdsat=fixed_vdsat)
+
+
+def test_strobe_figures_from_another_step_fail(tmp_path):
+    write_steps(tmp_path, 23.7e3, final_step=rm.STEPS - 2)
+    write_final(tmp_path)
+    with pytest.raises(rm.MeasureError, match="last step"):
+        rm.threshold(str(tmp_path), vdsat=fixed_vdsat)

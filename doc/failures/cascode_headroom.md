@@ -10,5 +10,5 @@ Cause: the cascode bias diode had one eighth of the mirror W/L, which put `vcasp
 Fix: the diode has a quarter of the mirror W/L (W 2, L 2), which moves about 0.2 V from
 the mirror device to its cascode. `headroom_mv` is now positive at tt. It is still
 negative at ff_hot, sf_hot and fs_cold (-56 to -100 mV), where A and B have moved far
-from the common mode by the strobe. The nominal flip points at those corners still lie
-between 15.5 and 22.2 kOhm, and the margin is open work.
+from the common mode by the strobe. Those cases are closed in the notes "Input cascodes in
+triode at ff and 85 C" and "Output cascodes in triode while the latch integrates".
