@@ -1,4 +1,8 @@
 .include netlist/column.sp
+.include netlist/bias_generator.sp
+.include netlist/sense_timer.sp
+.include netlist/wordline_driver.sp
+.include netlist/bitcell_column.sp
 .include benches/fuse.sp
 .include benches/column_load.sp
 
