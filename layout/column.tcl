@@ -1,7 +1,8 @@
 # SHARED HELPERS
 
 proc column_paint {layer x1 y1 x2 y2} {
-    box values [format %.3f $x1]um [format %.3f $y1]um [format %.3f $x2]um [format %.3f $y2]um
+    box values [format %.3f [expr {min($x1, $x2)}]]um [format %.3f [expr {min($y1, $y2)}]]um \
+        [format %.3f [expr {max($x1, $x2)}]]um [format %.3f [expr {max($y1, $y2)}]]um
     paint $layer
 }
 
@@ -57,6 +58,12 @@ proc column_via1_turn {x y} {
     column_paint metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
     column_paint metal2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
     column_paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc column_via2 {x y} {
+    column_paint metal2 [expr {$x - 0.185}] [expr {$y - 0.16}] [expr {$x + 0.185}] [expr {$y + 0.16}]
+    column_paint metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    column_paint via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
 proc column_pad {name track y} {
@@ -144,26 +151,29 @@ proc draw_bitline_clamp {} {
     # clamp guard ring
     set ring_left [expr {$first - $clamp_l / 2.0 - 0.29 - 0.425}]
     set ring_right [expr {$last + $clamp_l / 2.0 + 0.29 + 0.425}]
-    set ring_bottom [expr {$row_y - $clamp_w / 2.0 - 0.13 - 0.345}]
+    set ring_bottom [expr {$row_y - $clamp_w / 2.0 - 0.44 - 0.345}]
     set ring_top [expr {$row_y + $clamp_w / 2.0 + 0.44 + 0.345}]
     set ring [dict merge $sky130::ruleset {plus_diff_type psd plus_contact_type psc \
-        sub_type psub viagb 70 viagl 100 viagr 100}]
+        sub_type psub viagb 70 viagt 70 viagl 100 viagr 100}]
     column_place bitline_clamp [list sky130::guard_ring [expr {$ring_right - $ring_left}] \
         [expr {$ring_top - $ring_bottom}] $ring] \
         [expr {($ring_left + $ring_right) / 2.0}] [expr {($ring_bottom + $ring_top) / 2.0}]
 
-    # dummies to the ring
-    set strap_bottom [expr {$row_y + 0.7}]
-    set strap_top [expr {$row_y + $clamp_w / 2.0 + 0.39}]
-    column_paint metal1 [expr {$ring_left - 0.115}] $strap_bottom [expr {$first + 0.76}] $strap_top
-    column_paint metal1 [expr {$last - 0.76}] $strap_bottom [expr {$ring_right + 0.115}] $strap_top
+    # dummies to the ring, above and below the row alike
+    foreach sign {1 -1} {
+        set strap_inner [expr {$row_y + $sign * 0.7}]
+        set strap_outer [expr {$row_y + $sign * ($clamp_w / 2.0 + 0.39)}]
+        column_paint metal1 [expr {$ring_left - 0.115}] $strap_inner [expr {$first + 0.76}] $strap_outer
+        column_paint metal1 [expr {$last - 0.76}] $strap_inner [expr {$ring_right + 0.115}] $strap_outer
+    }
 
-    # buses, rl lowest
-    set bus_y [dict create rl [expr {$row_y - 0.69}] bl [expr {$row_y - 0.23}] \
-        dr [expr {$row_y + 0.23}] dc [expr {$row_y + 0.69}]]
+    # Buses rl, dr, dc, bl from the bottom, so each sees its twin's neighbours. rl is
+    # lowest because it comes up from the resistor.
+    set bus_y [dict create rl [expr {$row_y - 0.69}] dr [expr {$row_y - 0.23}] \
+        dc [expr {$row_y + 0.23}] bl [expr {$row_y + 0.69}]]
     set bus_left [expr {$ring_left - 0.3}]
     set bus_right [expr {$ring_right + 0.3}]
-    foreach net {rl bl dr dc} {
+    foreach net {rl dr dc bl} {
         column_wire metal2 0.32 $bus_left [dict get $bus_y $net] $bus_right [dict get $bus_y $net]
     }
 
@@ -181,6 +191,28 @@ proc draw_bitline_clamp {} {
     set gate_y [lindex [dict get [lindex $fingers 1] gate] 1]
     column_wire metal1 0.23 [expr {$first + $pitch - 0.365}] $gate_y [expr {$last - $pitch + 0.365}] $gate_y
     column_gate_via1 [expr {2.4 + 1.4 * 4}] $gate_y ;# under the vclamp pad
+
+    # A vclamp strip under the row stands in for the gate strap over it, so the top and
+    # bottom buses have the same neighbours. It joins the pad in metal3.
+    set strip_y [expr {$row_y - $clamp_w / 2.0 - 0.275}]
+    column_wire metal1 0.23 [expr {$first + $pitch - 0.365}] $strip_y [expr {$last - $pitch + 0.365}] $strip_y
+    column_via1 [expr {2.4 + 1.4 * 4}] $strip_y
+    column_via2 [expr {2.4 + 1.4 * 4}] $strip_y
+    column_wire metal3 0.4 [expr {2.4 + 1.4 * 4}] $strip_y [expr {2.4 + 1.4 * 4}] $gate_y
+
+    # ring top in metal2, between the buses and the ref_source line
+    column_wire metal2 0.32 $ring_left $ring_top $ring_right $ring_top
+    column_via1 $ring_left $ring_top
+    column_via1 $ring_right $ring_top
+
+    # bl LOAD
+    # A metal1 plate on bl, left of the clamp ring, stands in for the head of the
+    # reference resistor that rl carries down to. Its height sets the match.
+    set load_x 2.3
+    set load_half 0.8
+    set y [dict get $bus_y bl]
+    column_paint metal1 0.6 [expr {$y - $load_half}] [expr {$load_x + 0.16}] [expr {$y + $load_half}]
+    column_via1 $load_x $y
 
     # rl down to the resistor
     set rl_x [expr {([lindex $rl_head 0] + [lindex $rl_head 2]) / 2.0}]
@@ -334,8 +366,9 @@ proc draw_bias_mirror {} {
     set line_w 0.3
 
     # Channel lines, 0.5 apart from 6.4 up. Nets that share a level do not overlap in x,
-    # and pd and rd are kept 2.0 apart for their control pads.
-    set levels {ib 0 vcm 0 bl 1 vbn 1 pd_n 2 rl 3 vclamp 3 vcasp 4 pd 5 dc 6 nr0 6 npc 7 dr 8 rd 9 npr 10}
+    # and pd and rd are kept 2.0 apart for their control pads. bl and rl have no neighbour
+    # on the levels next to them.
+    set levels {ib 0 vcm 0 vbn 1 pd_n 2 vclamp 3 vcasp 4 pd 5 nr0 6 bl 7 npc 7 rl 8 rd 9 npr 10}
     set bias_mirror_lines {}
     foreach {net level} $levels {
         dict set bias_mirror_lines $net [expr {6.4 + 0.5 * $level}]
@@ -376,18 +409,19 @@ proc draw_bias_mirror {} {
     set hold_p [bias_mirror_fet $pfet $hold_pw $hold_pl 2 $x $y_pgate bottom $stretch]
     set x [expr {[dict get $hold_p right] + 0.5}]
     set inverter_p [bias_mirror_fet $pfet $inverter_pw $inverter_pl 1 $x $y_pgate bottom]
-    set x [expr {[dict get $inverter_p right] + 0.9}]
-    set precharge_c [bias_mirror_fet $pfet $precharge_w $precharge_l 1 $x $y_pgate bottom]
-    set x [expr {[dict get $precharge_c right] + 0.9}]
-    set precharge_r [bias_mirror_fet $pfet $precharge_w $precharge_l 1 $x $y_pgate bottom]
-    set x [expr {[dict get $precharge_r right] + 0.9}]
+    set x [expr {[dict get $inverter_p right] + 0.5}]
+    set diode [bias_mirror_fet $plvt $diode_w $diode_l 1 $x $y_pgate bottom]
+
+    # The precharge pair mirrors about x 10.1, with the dc and dr contacts right under
+    # their column tracks, so neither input has a line in the channel.
+    set precharge_c [bias_mirror_fet $pfet $precharge_w $precharge_l 1 8.715 $y_pgate bottom]
+    set precharge_r [bias_mirror_fet $pfet $precharge_w $precharge_l 1 10.655 $y_pgate bottom]
+    set x [expr {[dict get $precharge_r right] + 0.5}]
     set mirror [bias_mirror_fet $plvt [expr {$mirror_w / 2}] $mirror_l 6 $x $y_pgate bottom]
     set x [expr {[dict get $mirror right] + 0.5}]
     set copy [bias_mirror_fet $plvt $copy_w $copy_l 1 $x $y_pgate bottom]
     set x [expr {[dict get $copy right] + 0.5}]
     set cascode [bias_mirror_fet $plvt [expr {$cascode_w / 4}] $cascode_l 4 $x $y_pgate bottom]
-    set x [expr {[dict get $cascode right] + 0.5}]
-    set diode [bias_mirror_fet $plvt $diode_w $diode_l 1 $x $y_pgate bottom]
 
     # RESISTOR
     # One serpentine of the kit's generator. Magic measures its centre line as the legs
@@ -413,7 +447,7 @@ proc draw_bias_mirror {} {
     set right_n [expr {[dict get $replica right] + 1.7}]
     column_tap psd 0.9 $y_ptap $right_n [expr {$y_ptap + 0.45}]
     column_paint metal1 0.9 1.0 $right_n [expr {$y_ptap + 0.45}]
-    set right_p [expr {[dict get $diode right] + 0.2}]
+    set right_p [expr {[dict get $cascode right] + 0.2}]
     column_paint nwell 1.9 [expr {$y_pgate - 0.3}] $right_p [expr {$height - 0.8}]
     column_tap nsd 2.2 $y_ntap [expr {$right_p - 0.3}] [expr {$y_ntap + 0.45}]
     column_paint metal1 2.2 $y_ntap [expr {$right_p - 0.3}] [expr {$height - 1.0}]
@@ -425,8 +459,8 @@ proc draw_bias_mirror {} {
             column_wire locali 0.17 $x [dict get $device y] $x $y_ptop
         }
     }
-    foreach device [list $keep(keep_bl) $keep(keep_rl) $inverter_n $common_n] {
-        set x [lindex [dict get $device contacts] 1]
+    foreach device [list $keep(keep_bl) $keep(keep_rl) $inverter_n $common_n] k {0 1 1 1} {
+        set x [lindex [dict get $device contacts] $k]
         column_wire locali 0.17 $x [dict get $device y] $x $y_ptop
     }
     foreach device [list $sink_k $sink_p $hold_n] {
@@ -462,8 +496,8 @@ proc draw_bias_mirror {} {
     # ib on the mirror fingers and XPCM
     column_wire locali 0.17 [lindex [dict get $mirror gates] 0] $y_pgate \
         [lindex [dict get $copy gates] 0] $y_pgate
-    # rd on both precharge switches, carried out past their sources
-    set x_rd [expr {[lindex [dict get $precharge_c gates] 0] + 0.67}]
+    # rd on both precharge switches, taken off midway between them
+    set x_rd 10.1
     column_wire locali 0.17 [lindex [dict get $precharge_c gates] 0] $y_pgate \
         [lindex [dict get $precharge_r gates] 0] $y_pgate
     set x_pd [expr {[lindex [dict get $inverter_p gates] 0] + 0.67}]
@@ -482,6 +516,9 @@ proc draw_bias_mirror {} {
         column_wire locali 0.17 $x [dict get $device y] $x $y_pgate
         column_wire locali 0.17 $x $y_pgate $x_gate $y_pgate
     }
+    # vcasp leaves XPCS well to the right of the end of rl
+    set x_vcasp [expr {[lindex [dict get $diode gates] 0] + 0.5}]
+    column_wire locali 0.17 [lindex [dict get $diode gates] 0] $y_pgate $x_vcasp $y_pgate
 
     # XPR1C
     # nr0 contacts joined on li above the device, vclamp contacts on metal1 across it
@@ -499,7 +536,9 @@ proc draw_bias_mirror {} {
 
     # NMOS STUBS
     set y_small [dict get $keep(keep_bl) y]
-    bias_mirror_stub bl [lindex [dict get $keep(keep_bl) contacts] 0] $y_small
+    # bl leaves XNKB from its right contact and rl leaves XNKR from its left one, and
+    # rl runs on past its pad, so both lines are 3.8 long.
+    bias_mirror_stub bl [lindex [dict get $keep(keep_bl) contacts] 1] $y_small
     bias_mirror_stub rl [lindex [dict get $keep(keep_rl) contacts] 0] $y_small
     bias_mirror_stub vbn [expr {[lindex [dict get $keep(keep_bl) gates] 0] + 0.06}] $y_ngate
     bias_mirror_stub vbn [lindex [dict get $sink_k contacts] 1] $y_ngate
@@ -536,10 +575,8 @@ proc draw_bias_mirror {} {
     bias_mirror_stub pd_n [lindex [dict get $inverter_p contacts] 0] $y_small
     bias_mirror_stub pd $x_pd $y_pgate
     set y_small [dict get $precharge_c y]
-    bias_mirror_stub dc [lindex [dict get $precharge_c contacts] 0] $y_small
-    bias_mirror_stub npc [lindex [dict get $precharge_c contacts] 1] $y_small
+    bias_mirror_stub npc [lindex [dict get $precharge_c contacts] 0] $y_small
     bias_mirror_stub rd $x_rd $y_pgate
-    bias_mirror_stub dr [lindex [dict get $precharge_r contacts] 0] $y_small
     bias_mirror_stub npr [lindex [dict get $precharge_r contacts] 1] $y_small
     set y_low [expr {[dict get $mirror low] + 0.25}]
     bias_mirror_stub vbn [lindex [dict get $mirror contacts] 1] $y_low
@@ -549,13 +586,25 @@ proc draw_bias_mirror {} {
     bias_mirror_stub nr0 [lindex [dict get $cascode contacts] 0] [expr {[dict get $cascode low] + 0.25}]
     bias_mirror_stub vclamp [lindex [dict get $cascode contacts] 1] $y_middle
     bias_mirror_stub vcasp [lindex [dict get $cascode gates] 2] $y_pgate
-    bias_mirror_stub vcasp [lindex [dict get $diode gates] 0] $y_pgate
+    bias_mirror_stub vcasp $x_vcasp $y_pgate
 
     # PORT PADS
-    foreach {net track} {bl 0 rl 1 ib 3 vclamp 4 dc 5 dr 6 pd_n 7 vcasp 8 vcm 9 pd 17 rd 18} {
+    foreach {net track} {bl 0 rl 1 ib 3 vclamp 4 pd_n 7 vcasp 8 vcm 9 pd 17 rd 18} {
         dict lappend bias_mirror_reach $net [expr {2.4 + 1.4 * $track}]
         column_pad $net $track [dict get $bias_mirror_lines $net]
     }
+    foreach {device k net track} [list $precharge_c 1 dc 5 $precharge_r 0 dr 6] {
+        set x [lindex [dict get $device contacts] $k]
+        column_mcon $x $y_small
+        column_via1 $x $y_small
+        column_pad $net $track $y_small
+    }
+
+    # rl runs on to the length of bl, and rd on past both input tracks
+    set x_bl [lindex [dict get $keep(keep_bl) contacts] 1]
+    set x_rl [lindex [dict get $keep(keep_rl) contacts] 0]
+    dict lappend bias_mirror_reach rl [expr {$x_rl - ($x_bl - 2.4)}]
+    dict lappend bias_mirror_reach rd 9.0
 
     # CHANNEL LINES
     dict for {net reach} $bias_mirror_reach {
@@ -631,27 +680,44 @@ proc draw_difference_mirror {} {
     box values -100um -100um 100um 100um
     erase *
 
-    # NETS OF THE MIRROR DEVICES
+    # NETS
+    # The cell side (dc, a, nc, sc1 to sc3) is wired as the mirror image of the
+    # reference side. Rows and track stacks mirror about a horizontal axis with
+    # every net swapped for its twin, and the lines down the sides mirror about x 20.
+    set twin {dc dr dr dc a b b a nc nr nr nc sc1 sr1 sr1 sc1 sc2 sr2 sr2 sc2 sc3 sr3 sr3 sc3}
+    set cell_side {dc a nc sc1 sc2 sc3}
     set gate_net {1 dc 2 dc 3 dc 4 dr 5 dr 6 dr}
     set out_net {1 dc 2 a 3 nc 4 dr 5 b 6 nr}
     set sc_net {1 sc1 2 sc2 3 sc3 4 sr1 5 sr2 6 sr3}
-    set top_order {dummy 1 4 2 5 3 6 dummy}
-    set bottom_order {dummy 6 3 5 2 4 1 dummy}
+    set top_order {dummy 3 2 1 4 5 6 dummy}
+    set bottom_order {dummy 6 5 4 1 2 3 dummy}
 
-    # Track offsets from a row centre; the bottom rows use them negated.
-    set out_slot {dc 1.38 dr 0.92 a 0.46 b 0.0 nc -0.46 nr -0.92}
-    set sc_slot {sc1 1.38 sr1 0.92 sc2 0.46 sr2 0.0 sc3 -0.46 sr3 -0.92}
-    # sc links run between the columns, each pair point-symmetric about the centre
-    set sc_gap {sc1 0 sr1 1 sc2 2 sr2 4 sc3 5 sr3 6}
+    # Track offsets from the centre of the upper row of each pair. The lower row
+    # puts the twin at the same offset on the other side of its own centre.
+    set out_slot {a 2.25 b 1.35 dc 0.45 dr -0.45 nc -1.35 nr -2.25}
+    set sc_slot {sc1 1.6 sr1 0.96 sc2 0.32 sr2 -0.32 sc3 -0.96 sr3 -1.6}
+    set sink_slot {a 0.75 nc 0.25 nr -0.25 b -0.75}
+
+    # A link at gap g and its twin's at gap 5 - g face the drains of the same two devices.
+    set sc_gap {sc1 0 sr1 5 sc2 1 sr2 4 sc3 2 sr3 3}
+
+    # Lines down the sides, the reference side at 40 - x
+    set side {nc 4.2 a 4.8 dc 6.0 nr 35.8 b 35.2 dr 34.0}
+    set vcasp_side {5.4 34.6}
 
     # VERTICAL PLAN
     set sink_ring_bottom 0.92 ;# keeps the implant 0.7 from the edge
-    set sink_y [expr {$sink_ring_bottom + 0.345 + 0.13 + $sink_w / 2.0}]
-    set sink_ring_top [expr {$sink_y + $sink_w / 2.0 + 0.44 + 0.345}]
-    set lower_track {dc 4.75 dr 5.21 rd_n 5.67}
-    set band_ring_bottom 6.2
-    set upper_track {rd 9.0 pd_n 9.46 rd_n 9.92}
-    set pmos_ring_bottom 10.5
+    set sink_low [expr {$sink_ring_bottom + 0.785 + $sink_w / 2.0}]
+    set sink_tap [expr {$sink_low + $sink_w / 2.0 + 0.615}]
+    set sink_high [expr {$sink_tap + 0.615 + $sink_w / 2.0}]
+    set sink_ring_top [expr {$sink_high + $sink_w / 2.0 + 0.785}]
+    set rdn_y [expr {$sink_ring_top + 0.55}]
+    set nswitch_ring [expr {$rdn_y + 0.53}]
+    set switch_y [expr {$nswitch_ring + 0.785 + $short_w + 0.475 + 0.54}]
+    set pswitch_ring [expr {$switch_y + 0.5}]
+    set rd_y [expr {$pswitch_ring + 0.475 + $short_w + 0.835 + 0.49}]
+    set pdn_y [expr {$rd_y + 0.46}]
+    set pmos_ring_bottom [expr {$pdn_y + 0.54}]
     set cb_y [expr {$pmos_ring_bottom + 0.345 + 0.485 + $cascode_w / 2.0}]
     set m2_y [expr {$cb_y + ($cascode_w + $mirror_w) / 2.0 + 0.5}]
     set m1_y [expr {$m2_y + $mirror_w + 2.02}]
@@ -660,13 +726,7 @@ proc draw_difference_mirror {} {
     set height [expr {$pmos_ring_top + 1.0}]
     set m1_pad [expr {$m1_y - $mirror_w / 2.0 - 0.32}]
     set m2_pad [expr {$m2_y + $mirror_w / 2.0 + 0.32}]
-    set dc_bus [expr {$m1_pad - 0.46}]
-    set dr_bus [expr {$m1_pad - 0.92}]
-
-    # SIDE LINES
-    # Outputs of the cell mirror come down the left side, those of the reference
-    # mirror the right. vcasp, dc and dr stop above the sink ring.
-    set line {vcasp 5.64 dc 6.1 a 4.9 nc 4.44 dr 33.9 b 35.1 nr 35.56}
+    set bus [dict create dc [expr {$m1_pad - 0.46}] dr [expr {$m1_pad - 0.92}]]
 
     # PMOS ARRAY
     # Rows from the top: cascodes, mirrors, mirrors, cascodes. The lower pair repeats
@@ -688,11 +748,11 @@ proc draw_difference_mirror {} {
     difference_mirror_ring n [expr {$array_left - 0.425}] $pmos_ring_bottom \
         [expr {$array_right + 0.425}] $pmos_ring_top {viagt 100 viagb 90}
 
-    # mirror sources straight up to the ring
-    set m2_bottom [expr {$m2_y - $mirror_w / 2.0}]
-    foreach x $columns {
-        set strap [expr {$x + $mirror_l / 2.0 + 0.145}]
-        column_wire metal1 0.23 $strap $m2_bottom $strap $pmos_ring_top
+    # Mirror sources to the ring, top and bottom alike. The dummies tie on their outer
+    # side, so nothing of theirs lies under the dc track.
+    foreach x $columns outward [list -1 1 1 1 1 1 1 1] {
+        set strap [expr {$x + $outward * ($mirror_l / 2.0 + 0.145)}]
+        column_wire metal1 0.23 $strap $pmos_ring_bottom $strap $pmos_ring_top
     }
 
     # dummies
@@ -709,6 +769,7 @@ proc draw_difference_mirror {} {
 
     # cascode sources to mirror drains
     set m1_top [expr {$m1_y + $mirror_w / 2.0}]
+    set m2_bottom [expr {$m2_y - $mirror_w / 2.0}]
     set ct_bottom [expr {$ct_y - $cascode_w / 2.0}]
     set cb_top [expr {$cb_y + $cascode_w / 2.0}]
     foreach x [lrange $columns 1 6] {
@@ -720,26 +781,38 @@ proc draw_difference_mirror {} {
         column_paint metal1 [expr {$source - 0.115}] $cb_top [expr {$source + 0.115}] $m2_bottom
     }
 
-    # tracks over the rows
+    # track stacks over the rows
     set array_west [expr {$array_left - 0.01}]
     set array_east [expr {$array_right + 0.01}]
-    foreach net {dc a nc dr b nr} {
-        set slot [dict get $out_slot $net]
-        set x [dict get $line $net]
-        foreach y [list [expr {$ct_y + $slot}] [expr {$cb_y - $slot}]] {
-            column_wire metal2 0.32 $x $y [expr {$x < 20 ? $array_east : $array_west}] $y
+    foreach net {dc dr a b nc nr} {
+        dict set track ct $net [expr {$ct_y + [dict get $out_slot $net]}]
+        dict set track cb $net [expr {$cb_y - [dict get $out_slot [dict get $twin $net]]}]
+    }
+    foreach net {sc1 sr1 sc2 sr2 sc3 sr3} {
+        dict set track m1 $net [expr {$m1_y + [dict get $sc_slot $net]}]
+        dict set track m2 $net [expr {$m2_y - [dict get $sc_slot [dict get $twin $net]]}]
+    }
+    foreach row {ct cb} {
+        dict for {net y} [dict get $track $row] {
+            set x [dict get $side $net]
+            column_wire metal2 0.32 $x $y [expr {$net in $cell_side ? $array_east : $array_west}] $y
             column_via1 $x $y
         }
     }
-    foreach net {sc1 sr1 sc2 sr2 sc3 sr3} {
-        set slot [dict get $sc_slot $net]
-        foreach y [list [expr {$m1_y + $slot}] [expr {$m2_y - $slot}]] {
+    foreach row {m1 m2} {
+        dict for {net y} [dict get $track $row] {
             column_wire metal2 0.32 $array_west $y $array_east $y
         }
-        set x [expr {[lindex $columns [dict get $sc_gap $net]] + $pitch / 2.0}]
-        column_wire metal1 0.26 $x [expr {$m2_y - $slot}] $x [expr {$m1_y + $slot}]
-        column_via1 $x [expr {$m1_y + $slot}]
-        column_via1 $x [expr {$m2_y - $slot}]
+    }
+
+    # sc links between the mirror rows
+    dict for {net gap} $sc_gap {
+        set x [expr {[lindex $columns $gap] + $pitch / 2.0}]
+        set y1 [dict get $track m2 $net]
+        set y2 [dict get $track m1 $net]
+        column_wire metal1 0.26 $x $y1 $x $y2
+        column_via1 $x $y1
+        column_via1 $x $y2
     }
 
     # drains onto their tracks
@@ -747,165 +820,215 @@ proc draw_difference_mirror {} {
         if {$top eq "dummy"} continue
         set cascode_drain [expr {$x - $cascode_l / 2.0 - 0.145}]
         set mirror_drain [expr {$x - $mirror_l / 2.0 - 0.145}]
-        column_via1 $cascode_drain [expr {$ct_y + [dict get $out_slot [dict get $out_net $top]]}]
-        column_via1 $cascode_drain [expr {$cb_y - [dict get $out_slot [dict get $out_net $bottom]]}]
-        column_via1 $mirror_drain [expr {$m1_y + [dict get $sc_slot [dict get $sc_net $top]]}]
-        column_via1 $mirror_drain [expr {$m2_y - [dict get $sc_slot [dict get $sc_net $bottom]]}]
+        column_via1 $cascode_drain [dict get $track ct [dict get $out_net $top]]
+        column_via1 $cascode_drain [dict get $track cb [dict get $out_net $bottom]]
+        column_via1 $mirror_drain [dict get $track m1 [dict get $sc_net $top]]
+        column_via1 $mirror_drain [dict get $track m2 [dict get $sc_net $bottom]]
     }
 
     # mirror gates
     # Every column has one dc and one dr finger. Each device gets one short and one long stub.
-    column_wire metal2 0.32 [dict get $line dc] $dc_bus $array_east $dc_bus
-    column_via1 [dict get $line dc] $dc_bus
-    column_wire metal2 0.32 $array_west $dr_bus [dict get $line dr] $dr_bus
-    column_via1 [dict get $line dr] $dr_bus
+    column_wire metal2 0.32 [dict get $side dc] [dict get $bus dc] $array_east [dict get $bus dc]
+    column_via1 [dict get $side dc] [dict get $bus dc]
+    column_wire metal2 0.32 $array_west [dict get $bus dr] [dict get $side dr] [dict get $bus dr]
+    column_via1 [dict get $side dr] [dict get $bus dr]
     foreach x $columns top $top_order bottom $bottom_order {
         if {$top eq "dummy"} continue
-        set bus [expr {[dict get $gate_net $top] eq "dc" ? $dc_bus : $dr_bus}]
-        difference_mirror_drop [list [expr {$x - 0.4}] $m1_pad] $bus
-        set bus [expr {[dict get $gate_net $bottom] eq "dc" ? $dc_bus : $dr_bus}]
-        difference_mirror_drop [list [expr {$x + 0.4}] $m2_pad] $bus
+        difference_mirror_drop [list [expr {$x - 0.4}] $m1_pad] [dict get $bus [dict get $gate_net $top]]
+        difference_mirror_drop [list [expr {$x + 0.4}] $m2_pad] [dict get $bus [dict get $gate_net $bottom]]
     }
 
     # cascode gates
     set ct_pad [lindex [dict get [dict get $ct [lindex $columns 1]] gate] 1]
     set cb_pad [lindex [dict get [dict get $cb [lindex $columns 1]] gate] 1]
     foreach y [list $ct_pad $cb_pad] {
-        column_wire metal2 0.32 [dict get $line vcasp] $y $array_east $y
-        column_via1 [dict get $line vcasp] $y
+        column_wire metal2 0.32 [lindex $vcasp_side 0] $y [lindex $vcasp_side 1] $y
+        foreach x $vcasp_side {
+            column_via1 $x $y
+        }
         foreach x [lrange $columns 1 6] {
             column_gate_via1 $x $y
         }
     }
 
-    # SINK ROW
-    # Order D 3 4 6 7 7 6 4 3 D, every drain to the left.
-    set sink_pitch 2.86
-    set sink_order {dummy 3 4 6 7 7 6 4 3 dummy}
+    # SINK ARRAY
+    # Two rows, D 3 4 7 6 D above D 6 7 4 3 D, every drain to the left. Sources meet
+    # on a tap between the rows, and the gate contacts face out.
+    set sink_pitch 3.27 ;# puts the ring's left side midway between the dc and dr tracks
+    set sink_rows [list high $sink_high {dummy 3 4 7 6 dummy} 0 low $sink_low {dummy 6 7 4 3 dummy} 1]
     set sink_drain {3 nc 4 b 6 nr 7 a}
-    set sink_gate {3 nc 4 nc 6 nr 7 nr}
-    set sink_slot {nc -0.69 b -0.23 nr 0.23 a 0.69}
-    set sinks {}
-    for {set i 0} {$i < 10} {incr i} {
-        set x [expr {20.0 + ($i - 4.5) * $sink_pitch}]
-        lappend sinks [difference_mirror_fet nfet_01v8 $sink_w $sink_l $x $sink_y 0 {viagate 60}]
-    }
-    set sink_left [expr {20.0 - 4.5 * $sink_pitch - $sink_l / 2.0 - 0.29}]
-    set sink_right [expr {20.0 + 4.5 * $sink_pitch + $sink_l / 2.0 + 0.29}]
+    set sink_left [expr {20.0 - 2.5 * $sink_pitch - $sink_l / 2.0 - 0.29}]
+    set sink_right [expr {20.0 + 2.5 * $sink_pitch + $sink_l / 2.0 + 0.29}]
     set sink_ring_left [expr {$sink_left - 0.425}]
     set sink_ring_right [expr {$sink_right + 0.425}]
     difference_mirror_ring p $sink_ring_left $sink_ring_bottom $sink_ring_right $sink_ring_top \
         {viagb 100 viagt 90 viagl 60 viagr 60}
+    column_tap psd $sink_ring_left [expr {$sink_tap - 0.225}] $sink_ring_right [expr {$sink_tap + 0.225}]
+    column_paint metal1 $sink_ring_left [expr {$sink_tap - 0.225}] $sink_ring_right [expr {$sink_tap + 0.225}]
 
-    # sink tracks
-    foreach net {nc a b nr} {
-        set y [expr {$sink_y + [dict get $sink_slot $net]}]
-        set x [dict get $line $net]
-        column_wire metal2 0.32 $x $y [expr {$x < 20 ? $sink_right : $sink_left}] $y
-        column_via1 $x $y
+    # sink tracks, run past the array to the same length on both sides
+    set sink_west 8.5
+    set sink_east [expr {40.0 - $sink_west}]
+    foreach net {a nc nr b} {
+        dict set track high $net [expr {$sink_high + [dict get $sink_slot $net]}]
+        dict set track low $net [expr {$sink_low - [dict get $sink_slot [dict get $twin $net]]}]
+    }
+    foreach row {high low} {
+        dict for {net y} [dict get $track $row] {
+            set x [dict get $side $net]
+            column_wire metal2 0.32 $x $y [expr {$net in $cell_side ? $sink_east : $sink_west}] $y
+            column_via1 $x $y
+        }
     }
 
-    # sources down to the ring, drains onto tracks
-    set sink_bottom [expr {$sink_y - $sink_w / 2.0}]
-    set sink_top [expr {$sink_y + $sink_w / 2.0}]
-    set sink_pad [expr {$sink_top + 0.275}]
-    foreach finger $sinks device $sink_order {
-        lassign [dict get $finger source] x
-        column_wire metal1 0.23 $x $sink_ring_bottom $x $sink_bottom
-        if {$device eq "dummy"} continue
-        set net [dict get $sink_drain $device]
-        column_via1 [lindex [dict get $finger drain] 0] [expr {$sink_y + [dict get $sink_slot $net]}]
-    }
+    foreach {row y order flip} $sink_rows {
+        set sign [expr {$flip ? -1 : 1}]
+        set fingers {}
+        for {set i 0} {$i < 6} {incr i} {
+            set x [expr {20.0 + ($i - 2.5) * $sink_pitch}]
+            lappend fingers [difference_mirror_fet nfet_01v8 $sink_w $sink_l $x $y $flip {viagate 60}]
+        }
+        set inner [expr {$y - $sign * $sink_w / 2.0}]
+        set outer [expr {$y + $sign * $sink_w / 2.0}]
+        set pad [lindex [dict get [lindex $fingers 1] gate] 1]
 
-    # diodes, drain to its own gate
-    foreach finger $sinks device $sink_order {
-        if {$device ni {3 6}} continue
-        lassign [dict get $finger drain] x
-        column_paint metal1 [expr {$x - 0.115}] [expr {$sink_top - 0.2}] [expr {$x + 0.7}] [expr {$sink_pad + 0.115}]
-    }
+        # sources to the middle tap, drains onto their tracks
+        foreach finger $fingers device $order {
+            lassign [dict get $finger source] x
+            column_wire metal1 0.23 $x $sink_tap $x $inner
+            if {$device eq "dummy"} continue
+            set net [dict get $sink_drain $device]
+            column_via1 [lindex [dict get $finger drain] 0] [dict get $track $row $net]
+        }
 
-    # sink gates, nc at both ends and nr in the middle
-    foreach {first last} {1 2 3 6 7 8} {
-        set x1 [lindex [dict get [lindex $sinks $first] gate] 0]
-        set x2 [lindex [dict get [lindex $sinks $last] gate] 0]
-        column_wire metal1 0.23 $x1 $sink_pad $x2 $sink_pad
-    }
+        # diodes, drain to its own gate
+        foreach finger $fingers device $order {
+            if {$device ni {3 6}} continue
+            lassign [dict get $finger drain] x
+            column_paint metal1 [expr {$x - 0.115}] [expr {$outer - $sign * 0.2}] \
+                [expr {$x + 0.7}] [expr {$pad + $sign * 0.115}]
+        }
 
-    # sink dummies to the ring
-    set x [lindex [dict get [lindex $sinks 0] gate] 0]
-    column_paint metal1 [expr {$sink_ring_left - 0.115}] [expr {$sink_y + 0.7}] \
-        [expr {$x + 1.26}] [expr {$sink_pad + 0.115}]
-    set x [lindex [dict get [lindex $sinks end] gate] 0]
-    column_paint metal1 [expr {$x - 1.26}] [expr {$sink_y + 0.7}] \
-        [expr {$sink_ring_right + 0.115}] [expr {$sink_pad + 0.115}]
+        # gate straps, one per half
+        foreach {first last} {1 2 3 4} {
+            set x1 [lindex [dict get [lindex $fingers $first] gate] 0]
+            set x2 [lindex [dict get [lindex $fingers $last] gate] 0]
+            column_wire metal1 0.23 $x1 $pad $x2 $pad
+        }
+
+        # dummies to the ring
+        set x [lindex [dict get [lindex $fingers 0] gate] 0]
+        column_paint metal1 [expr {$sink_ring_left - 0.115}] [expr {$y + $sign * 0.7}] \
+            [expr {$x + 1.26}] [expr {$pad + $sign * 0.115}]
+        set x [lindex [dict get [lindex $fingers end] gate] 0]
+        column_paint metal1 [expr {$x - 1.26}] [expr {$y + $sign * 0.7}] \
+            [expr {$sink_ring_right + 0.115}] [expr {$pad + $sign * 0.115}]
+    }
 
     # SWITCHES
-    # Each switch has its own ring. The NMOS rings tie down to the sink ring, the PMOS
-    # rings up to the PMOS ring. Sources on a supply tie to the right side of their ring.
-    set switches {
-        XNS nfet_01v8 short_w short_nl  9.0 {dc dr rd_n} 0
-        XNI nfet_01v8 small_w small_nl 12.0 {rd_n ring rd} 0
-        XPS pfet_01v8 short_w short_pl 19.0 {dc dr rd} 1
-        XPUC pfet_01v8 small_w small_pl 22.5 {dc ring pd_n} 1
-        XPUR pfet_01v8 small_w small_pl 26.0 {dr ring pd_n} 1
-        XPI pfet_01v8 small_w small_pl 29.5 {rd_n ring rd} 1
+    # The input short sits on x 20 with dc to its left and dr to its right, and the
+    # pull-ups mirror each other about it. Each switch has its own ring. The NMOS row
+    # has its gate contacts below and its other contacts up, the PMOS row the reverse,
+    # so both rows reach dc and dr on one line between them.
+    set rail_x 0.245 ;# dc and dr land either side of x 20
+    set nshort [difference_mirror_fet nfet_01v8 $short_w $short_nl 20.0 \
+        [expr {$nswitch_ring + 0.785 + $short_w / 2.0}] 1 {guard 1 viagl 100 viagr 100}]
+    set ninverter [difference_mirror_fet nfet_01v8 $small_w $small_nl 24.6 \
+        [expr {$nswitch_ring + 0.475 + $small_w / 2.0}] 0 {guard 1 viagl 100 viagr 100}]
+    set pshort [difference_mirror_fet pfet_01v8 $short_w $short_pl 20.0 \
+        [expr {$pswitch_ring + 0.475 + $short_w / 2.0}] 0 {guard 1 viagl 100 viagr 100}]
+    foreach name {pull_dc pull_dr pinverter} x {17.0 23.0 27.0} {
+        set $name [difference_mirror_fet pfet_01v8 $small_w $small_pl $x \
+            [expr {$pswitch_ring + 0.475 + $small_w / 2.0}] 0 {guard 1 viagl 100 viagr 100}]
     }
-    set link_x 14.5 ;# rd_n between the two channels
-    set lower_reach [dict create dc [list [dict get $line dc]] dr [list [dict get $line dr]] rd_n [list $link_x]]
-    set upper_reach [dict create rd {} pd_n [list [expr {2.4 + 1.4 * 7}]] rd_n [list $link_x]]
-    foreach {name model width length x nets pmos} $switches {
-        set w [set $width]
-        set l [set $length]
-        set y [expr {$band_ring_bottom + 0.345 + 0.13 + $w / 2.0}]
-        set switch [difference_mirror_fet $model $w $l $x $y 0 {guard 1 viagl 100 viagr 100}]
-        lassign $nets drain source gate
-        set ring_right [expr {$x + $l / 2.0 + 0.29 + 0.425}]
-        set ring_left [expr {$x - $l / 2.0 - 0.29 - 0.425}]
-        difference_mirror_drop [dict get $switch drain] [dict get $lower_track $drain]
-        dict lappend lower_reach $drain [lindex [dict get $switch drain] 0]
-        if {$source eq "ring"} {
-            lassign [dict get $switch source] sx sy
-            column_paint metal1 [expr {$sx - 0.115}] [expr {$sy - 0.15}] [expr {$ring_right + 0.115}] [expr {$sy + 0.15}]
-        } else {
-            difference_mirror_drop [dict get $switch source] [dict get $lower_track $source]
-            dict lappend lower_reach $source [lindex [dict get $switch source] 0]
-        }
-        difference_mirror_drop [dict get $switch gate] [dict get $upper_track $gate]
-        dict lappend upper_reach $gate $x
-        if {$pmos} {
-            column_paint metal1 [expr {$ring_left - 0.115}] $y [expr {$ring_left + 0.115}] $pmos_ring_bottom
-        } else {
-            column_paint metal1 [expr {$ring_left - 0.115}] $sink_ring_top [expr {$ring_left + 0.115}] $y
+
+    # dc and dr
+    foreach switch [list $nshort $pshort] {
+        lassign [dict get $switch drain] x y
+        column_wire metal1 0.23 $x $y $x $switch_y
+        lassign [dict get $switch source] x y
+        column_wire metal1 0.23 $x $y $x $switch_y
+    }
+    column_via1 [expr {20.0 - $rail_x}] $switch_y
+    column_via1 [expr {20.0 + $rail_x}] $switch_y
+    difference_mirror_drop [dict get $pull_dc drain] $switch_y
+    difference_mirror_drop [dict get $pull_dr source] $switch_y
+    column_wire metal2 0.32 [dict get $side dc] $switch_y [expr {20.0 - $rail_x}] $switch_y
+    column_wire metal2 0.32 [expr {20.0 + $rail_x}] $switch_y [dict get $side dr] $switch_y
+    column_via1 [dict get $side dc] $switch_y
+    column_via1 [dict get $side dr] $switch_y
+
+    # A dr spur out to its column track, so neither input track reaches the PMOS array.
+    # A dc spur of the same length runs the other way under it.
+    set spur_y [expr {$switch_y - 0.46}]
+    set x [lindex [dict get $nshort source] 0]
+    column_wire metal2 0.32 [expr {2.4 + 1.4 * 6}] $spur_y $x $spur_y
+    column_via1 $x $spur_y
+    set x [lindex [dict get $nshort drain] 0]
+    column_wire metal2 0.32 $x [expr {$spur_y - 0.46}] [expr {40.0 - (2.4 + 1.4 * 6)}] [expr {$spur_y - 0.46}]
+    column_via1 $x [expr {$spur_y - 0.46}]
+
+    # rd_n below the NMOS row
+    difference_mirror_drop [dict get $nshort gate] $rdn_y
+    difference_mirror_drop [dict get $ninverter drain] $rdn_y
+    difference_mirror_drop [dict get $pinverter drain] $rdn_y
+    column_wire metal2 0.32 20.0 $rdn_y [lindex [dict get $pinverter drain] 0] $rdn_y
+
+    # rd and pd_n above the PMOS row
+    foreach switch [list $pshort $ninverter $pinverter] {
+        difference_mirror_drop [dict get $switch gate] $rd_y
+    }
+    difference_mirror_drop [dict get $pull_dc gate] $pdn_y
+    difference_mirror_drop [dict get $pull_dr gate] $pdn_y
+    column_wire metal2 0.32 [expr {40.0 - 27.6}] $rd_y 27.6 $rd_y
+    column_wire metal2 0.32 [expr {2.4 + 1.4 * 7}] $pdn_y [lindex [dict get $pull_dr gate] 0] $pdn_y
+
+    # rd crosses the dr line on its way to XNI, so a dead end of it crosses the dc line
+    # at the mirror place
+    set x [expr {40.0 - [lindex [dict get $ninverter gate] 0]}]
+    column_wire metal1 0.23 $x $rd_y $x [expr {$switch_y - 0.15}]
+    column_via1 $x $rd_y
+
+    # supplies to the rings
+    foreach {switch terminal length sign} [list $ninverter source $small_nl 1 $pull_dc source $small_pl 1 \
+            $pull_dr drain $small_pl -1 $pinverter source $small_pl 1] {
+        lassign [dict get $switch $terminal] x y
+        set edge [expr {[lindex [dict get $switch gate] 0] + $sign * ($length / 2.0 + 0.715)}]
+        column_paint metal1 [expr {min($x, $edge) - 0.115}] [expr {$y - 0.15}] \
+            [expr {max($x, $edge) + 0.115}] [expr {$y + 0.15}]
+    }
+
+    # NMOS rings down to the sink ring, PMOS rings up to the PMOS ring
+    foreach {switch length pmos sides} [list $nshort $short_nl 0 {-1 1} $ninverter $small_nl 0 {-1} \
+            $pshort $short_pl 1 {-1 1} $pull_dc $small_pl 1 {-1} $pull_dr $small_pl 1 {1} \
+            $pinverter $small_pl 1 {1}] {
+        set x [lindex [dict get $switch gate] 0]
+        set y [lindex [dict get $switch drain] 1]
+        foreach sign $sides {
+            set edge [expr {$x + $sign * ($length / 2.0 + 0.715)}]
+            if {$pmos} {
+                column_paint metal1 [expr {$edge - 0.115}] $y [expr {$edge + 0.115}] $pmos_ring_bottom
+            } else {
+                column_paint metal1 [expr {$edge - 0.115}] $sink_ring_top [expr {$edge + 0.115}] $y
+            }
         }
     }
 
     # one n-well with the PMOS array
-    column_paint nwell 17.9 [expr {$band_ring_bottom - 0.265}] 30.6 $pmos_ring_bottom
-
-    # switch tracks
-    foreach {reach track} [list $lower_reach $lower_track $upper_reach $upper_track] {
-        dict for {net xs} $reach {
-            set y [dict get $track $net]
-            column_wire metal2 0.32 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
-        }
-    }
-    column_via1 [dict get $line dc] [dict get $lower_track dc]
-    column_via1 [dict get $line dr] [dict get $lower_track dr]
-    column_wire metal1 0.26 $link_x [dict get $lower_track rd_n] $link_x [dict get $upper_track rd_n]
-    column_via1 $link_x [dict get $lower_track rd_n]
-    column_via1 $link_x [dict get $upper_track rd_n]
+    column_paint nwell 15.9 [expr {$pswitch_ring - 0.265}] 28.1 $pmos_ring_bottom
 
     # SIDE LINES
-    set span [dict create vcasp [list $cb_pad $ct_pad]]
+    set top [dict get $track ct a]
+    foreach net {nc a b nr} {
+        set x [dict get $side $net]
+        column_wire metal1 0.23 $x [dict get $track low b] $x $top
+    }
     foreach net {dc dr} {
-        dict set span $net [list [dict get $lower_track $net] [expr {$ct_y + [dict get $out_slot $net]}]]
+        set x [dict get $side $net]
+        column_wire metal1 0.23 $x $switch_y $x $top
     }
-    foreach net {a nc b nr} {
-        dict set span $net [list [expr {$sink_y + [dict get $sink_slot $net]}] [expr {$ct_y + [dict get $out_slot $net]}]]
-    }
-    dict for {net ends} $span {
-        set x [dict get $line $net]
-        column_wire metal1 0.23 $x [lindex $ends 0] $x [lindex $ends 1]
+    foreach x $vcasp_side {
+        column_wire metal1 0.23 $x $cb_pad $x $ct_pad
     }
 
     # RAILS
@@ -917,17 +1040,16 @@ proc draw_difference_mirror {} {
     label vdda c metal1
 
     # PORT PADS
-    column_pad pd_n 7 [dict get $upper_track pd_n]
-    column_pad rd 18 [dict get $upper_track rd]
-    column_pad vcasp 8 $ct_pad
-    column_pad dc 5 $dc_bus
-    column_pad dr 6 $dr_bus
-    column_pad a 14 [expr {$ct_y + [dict get $out_slot a]}]
-    column_pad b 15 [expr {$ct_y + [dict get $out_slot b]}]
-    column_pad sc1 10 [expr {$m1_y + [dict get $sc_slot sc1]}]
-    column_pad sc2 11 [expr {$m1_y + [dict get $sc_slot sc2]}]
-    column_pad sr1 12 [expr {$m1_y + [dict get $sc_slot sr1]}]
-    column_pad sr2 13 [expr {$m1_y + [dict get $sc_slot sr2]}]
+    column_pad pd_n 7 $pdn_y
+    column_pad rd 18 $rd_y
+    column_pad vcasp 8 $cb_pad
+    column_pad dc 5 $switch_y
+    column_pad dr 6 $spur_y
+    column_pad a 14 [dict get $track ct a]
+    column_pad b 15 [dict get $track ct b]
+    foreach {net track_number} {sc1 10 sc2 11 sr1 12 sr2 13} {
+        column_pad $net $track_number [dict get $track m1 $net]
+    }
 }
 
 # SENSE LATCH
@@ -1488,6 +1610,62 @@ proc draw_column {blocks} {
         if {$high > $low} {
             column_paint metal3 [expr {$x - $track_w / 2.0}] $low [expr {$x + $track_w / 2.0}] $high
         }
+    }
+
+    # SHIELDS
+    # Grounded metal3 on the outer sides of the bl and rl tracks and of the dc and dr
+    # tracks, so each track of a twin pair has the same neighbours. Both shields of a
+    # pair run to the top of the higher track. A shield steps 0.05 aside past a pad on
+    # either track next to it and ties to the vssa rail at the foot of its block.
+    # The dc and dr shields start above the clamp's vclamp pad, which leaves no room
+    # for a shield beside the dc pad.
+    set vclamp_top [expr {[lindex [dict get $track_y vclamp] 0] + 0.6}]
+    foreach {gap pair low block} [list -1 {bl rl} 0.0 bitline_clamp  1 {bl rl} 0.0 bitline_clamp \
+            4 {dc dr} $vclamp_top bias_mirror  6 {dc dr} $vclamp_top bias_mirror] {
+        set high [tcl::mathfunc::max {*}[lmap net $pair {lindex [dict get $track_y $net] 1}]]
+        set ground [expr {[dict get $origin $block] + 0.5}]
+        set x [expr {2.4 + 1.4 * $gap + 0.7}]
+        set moves {}
+        foreach {neighbour step} [list $gap 0.05 [expr {$gap + 1}] -0.05] {
+            foreach {net track} $tracks {
+                if {$track != $neighbour} continue
+                foreach pad [dict get $pads $net] {
+                    set y [expr {[dict get $origin [lindex $pad 0]] + [lindex $pad 2]}]
+                    if {$y > $low - 0.6 && $y < $high + 0.6} {
+                        lappend moves [list [expr {$y - 0.6}] [expr {$y + 0.6}] $step]
+                    }
+                }
+            }
+        }
+        # A jog gets a 0.35 wide block on its outer side of the window, so the wire keeps
+        # its width across the step.
+        set y $low
+        foreach move [lsort -real -index 0 $moves] {
+            lassign $move from to step
+            set from [expr {max($from, $low)}]
+            set to [expr {min($to, $high)}]
+            if {$from < $y} {
+                error "shield at x $x meets pads on both sides near y $from"
+            }
+            set left [expr {min($x, $x + $step) - 0.15}]
+            set right [expr {max($x, $x + $step) + 0.15}]
+            column_paint metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $from
+            column_paint metal3 [expr {$x + $step - 0.15}] $from [expr {$x + $step + 0.15}] $to
+            if {$from > $low} {
+                column_paint metal3 $left [expr {$from - 0.3}] $right $from
+            }
+            if {$to < $high} {
+                column_paint metal3 $left $to $right [expr {$to + 0.3}]
+            }
+            set y $to
+        }
+        if {$y < $high} {
+            column_paint metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $high
+        }
+        if {$gap >= 0} {
+            column_via1 $x $ground
+        }
+        column_via2 $x $ground
     }
 
     # CONTROL LINES
