@@ -8,14 +8,6 @@
 + v(dout_a5)={0} v(dout_a6)={vdd} v(dout_a7)={0} v(dout_a8)={vdd} v(dout_a9)={0}
 + v(dout_a10)={vdd} v(dout_a11)={0} v(dout_a12)={vdd} v(dout_a13)={0} v(dout_a14)={vdd}
 + v(dout_a15)={0}
-.ic v(xcore.xcol0.xout.dout_n)={0} v(xcore.xcol1.xout.dout_n)={vdd}
-+ v(xcore.xcol2.xout.dout_n)={0} v(xcore.xcol3.xout.dout_n)={vdd}
-+ v(xcore.xcol4.xout.dout_n)={0} v(xcore.xcol5.xout.dout_n)={vdd}
-+ v(xcore.xcol6.xout.dout_n)={0} v(xcore.xcol7.xout.dout_n)={vdd}
-+ v(xcore.xcol8.xout.dout_n)={0} v(xcore.xcol9.xout.dout_n)={vdd}
-+ v(xcore.xcol10.xout.dout_n)={0} v(xcore.xcol11.xout.dout_n)={vdd}
-+ v(xcore.xcol12.xout.dout_n)={0} v(xcore.xcol13.xout.dout_n)={vdd}
-+ v(xcore.xcol14.xout.dout_n)={0} v(xcore.xcol15.xout.dout_n)={vdd}
 
 .save v(vdda) v(sentinel) v(rst_n) v(rd) i(vsup) i(vradio) @m.xcore.xbias.xout0.msky130_fd_pr__nfet_01v8[id]
 * A 1 ns step limit gives the same figures as 0.2 ns within 0.1 % at tt, in two thirds of the time.
