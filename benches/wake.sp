@@ -10,7 +10,9 @@
 + v(dout_a15)={0}
 
 .save v(vdda) v(sentinel) v(rst_n) v(rd) i(vsup) i(vradio) @m.xcore.xbias.xout0.msky130_fd_pr__nfet_01v8[id]
-* A 1 ns step limit gives the same figures as 0.2 ns within 0.1 % at tt, in two thirds of the time.
+* A 1 ns step limit and a relative tolerance of 1 % give the same figures as 0.2 ns and the
+* default tolerance within 0.1 % at tt, in under half the time.
+.option reltol=1e-2
 .tran 1n 1600n
 
 .control

@@ -168,14 +168,18 @@ proc draw_bitline_clamp {} {
     }
 
     # Buses rl, dr, dc, bl from the bottom, so each sees its twin's neighbours. rl is
-    # lowest because it comes up from the resistor.
-    set bus_y [dict create rl [expr {$row_y - 0.69}] dr [expr {$row_y - 0.23}] \
-        dc [expr {$row_y + 0.23}] bl [expr {$row_y + 0.69}]]
+    # lowest because it comes up from the resistor. A vssa shield on the row centre
+    # keeps dr and dc apart. The buses are narrow to fit five lines between the gate
+    # strap and the vclamp strip.
+    set bus_y [dict create rl [expr {$row_y - 0.84}] dr [expr {$row_y - 0.42}] \
+        dc [expr {$row_y + 0.42}] bl [expr {$row_y + 0.84}]]
     set bus_left [expr {$ring_left - 0.3}]
     set bus_right [expr {$ring_right + 0.3}]
-    foreach net {rl dr dc bl} {
-        column_wire metal2 0.32 $bus_left [dict get $bus_y $net] $bus_right [dict get $bus_y $net]
+    foreach y [list {*}[dict values $bus_y] $row_y] {
+        column_wire metal2 0.26 $bus_left $y $bus_right $y
     }
+    column_via1_turn $ring_left $row_y
+    column_via1_turn $ring_right $row_y
 
     foreach finger $fingers device $order {
         switch $device {
@@ -183,8 +187,8 @@ proc draw_bitline_clamp {} {
             xnr {set drain dr; set source rl}
             default {continue}
         }
-        column_via1 [lindex [dict get $finger drain] 0] [dict get $bus_y $drain]
-        column_via1 [lindex [dict get $finger source] 0] [dict get $bus_y $source]
+        column_via1_turn [lindex [dict get $finger drain] 0] [dict get $bus_y $drain]
+        column_via1_turn [lindex [dict get $finger source] 0] [dict get $bus_y $source]
     }
 
     # clamp gate strap
@@ -212,13 +216,13 @@ proc draw_bitline_clamp {} {
     set load_half 0.8
     set y [dict get $bus_y bl]
     column_paint metal1 0.6 [expr {$y - $load_half}] [expr {$load_x + 0.16}] [expr {$y + $load_half}]
-    column_via1 $load_x $y
+    column_via1_turn $load_x $y
 
     # rl down to the resistor
     set rl_x [expr {([lindex $rl_head 0] + [lindex $rl_head 2]) / 2.0}]
     set rl_y [expr {([lindex $rl_head 1] + [lindex $rl_head 3]) / 2.0}]
     column_via1 $rl_x $rl_y
-    column_wire metal2 0.32 $rl_x $rl_y $rl_x [dict get $bus_y rl]
+    column_wire metal2 0.26 $rl_x $rl_y $rl_x [dict get $bus_y rl]
 
     # ACCESS DEVICE
     set access_x 29.0
@@ -720,13 +724,16 @@ proc draw_difference_mirror {} {
     set pmos_ring_bottom [expr {$pdn_y + 0.54}]
     set cb_y [expr {$pmos_ring_bottom + 0.345 + 0.485 + $cascode_w / 2.0}]
     set m2_y [expr {$cb_y + ($cascode_w + $mirror_w) / 2.0 + 0.5}]
-    set m1_y [expr {$m2_y + $mirror_w + 2.02}]
+    set m1_y [expr {$m2_y + $mirror_w + 4.0}] ;# room for the gate buses and their shield
     set ct_y [expr {$m1_y + ($mirror_w + $cascode_w) / 2.0 + 0.5}]
     set pmos_ring_top [expr {$ct_y + $cascode_w / 2.0 + 0.485 + 0.345}]
     set height [expr {$pmos_ring_top + 1.0}]
     set m1_pad [expr {$m1_y - $mirror_w / 2.0 - 0.32}]
     set m2_pad [expr {$m2_y + $mirror_w / 2.0 + 0.32}]
-    set bus [dict create dc [expr {$m1_pad - 0.46}] dr [expr {$m1_pad - 0.92}]]
+    # Half the pads beside each gate bus belong to the other input, so the buses keep
+    # well away from both pad rows.
+    set bus [dict create dc [expr {$m1_pad - 1.2}] dr [expr {$m2_pad + 1.2}]]
+    set bus_shield [expr {($m1_pad + $m2_pad) / 2.0}]
 
     # PMOS ARRAY
     # Rows from the top: cascodes, mirrors, mirrors, cascodes. The lower pair repeats
@@ -836,6 +843,20 @@ proc draw_difference_mirror {} {
         if {$top eq "dummy"} continue
         difference_mirror_drop [list [expr {$x - 0.4}] $m1_pad] [dict get $bus [dict get $gate_net $top]]
         difference_mirror_drop [list [expr {$x + 0.4}] $m2_pad] [dict get $bus [dict get $gate_net $bottom]]
+    }
+
+    # vdda shields between dc and dr, tied to the outer source straps
+    foreach y [list $ct_y $bus_shield $cb_y] {
+        column_wire metal2 0.28 [expr {[dict get $side dc] + 0.3}] $y [expr {[dict get $side dr] - 0.3}] $y
+        foreach x [list [lindex $columns 0] [lindex $columns end]] outward {-1 1} {
+            column_via1_turn [expr {$x + $outward * ($mirror_l / 2.0 + 0.145)}] $y
+        }
+    }
+    # In half the columns both gate drops cross the bus shield side by side, so a
+    # vdda stub off the shield runs between the drops of every column.
+    foreach x [lrange $columns 1 6] {
+        column_wire metal1 0.14 $x [expr {$m2_pad + 0.45}] $x [expr {$m1_pad - 0.45}]
+        column_via1_turn $x $bus_shield
     }
 
     # cascode gates
@@ -959,14 +980,24 @@ proc draw_difference_mirror {} {
     column_via1 [dict get $side dr] $switch_y
 
     # A dr spur out to its column track, so neither input track reaches the PMOS array.
-    # A dc spur of the same length runs the other way under it.
-    set spur_y [expr {$switch_y - 0.46}]
+    # A dc spur of the same length runs the other way under it. Each spur runs between
+    # two vssa shields, which keep it off the other input's lines.
+    set spur_y [expr {$switch_y - 0.92}]
     set x [lindex [dict get $nshort source] 0]
     column_wire metal2 0.32 [expr {2.4 + 1.4 * 6}] $spur_y $x $spur_y
     column_via1 $x $spur_y
     set x [lindex [dict get $nshort drain] 0]
-    column_wire metal2 0.32 $x [expr {$spur_y - 0.46}] [expr {40.0 - (2.4 + 1.4 * 6)}] [expr {$spur_y - 0.46}]
-    column_via1 $x [expr {$spur_y - 0.46}]
+    column_wire metal2 0.32 $x [expr {$spur_y - 0.92}] [expr {40.0 - (2.4 + 1.4 * 6)}] [expr {$spur_y - 0.92}]
+    column_via1 $x [expr {$spur_y - 0.92}]
+
+    # spur shields, tied to the sides of the XNS ring
+    foreach step {1 3 5} {
+        set y [expr {$switch_y - 0.46 * $step}]
+        column_wire metal2 0.32 10.0 $y 30.0 $y
+        foreach sign {-1 1} {
+            column_via1 [expr {20.0 + $sign * ($short_nl / 2.0 + 0.715)}] $y
+        }
+    }
 
     # rd_n below the NMOS row
     difference_mirror_drop [dict get $nshort gate] $rdn_y
@@ -1618,11 +1649,29 @@ proc draw_column {blocks} {
     # pair run to the top of the higher track. A shield steps 0.05 aside past a pad on
     # either track next to it and ties to the vssa rail at the foot of its block.
     # The dc and dr shields start above the clamp's vclamp pad, which leaves no room
-    # for a shield beside the dc pad.
+    # for a shield beside the dc pad. A third shield runs between dc and dr in two
+    # pieces, broken where their pads sit side by side in the bias mirror. It starts
+    # beside the upper of the two clamp pads.
     set vclamp_top [expr {[lindex [dict get $track_y vclamp] 0] + 0.6}]
+    set spans {}
     foreach {gap pair low block} [list -1 {bl rl} 0.0 bitline_clamp  1 {bl rl} 0.0 bitline_clamp \
             4 {dc dr} $vclamp_top bias_mirror  6 {dc dr} $vclamp_top bias_mirror] {
         set high [tcl::mathfunc::max {*}[lmap net $pair {lindex [dict get $track_y $net] 1}]]
+        lappend spans [list $gap $low $high $block]
+    }
+    foreach net {dc dr} {
+        foreach pad [dict get $pads $net] {
+            lassign $pad block pad_x pad_y
+            dict lappend input_pads $block [expr {[dict get $origin $block] + $pad_y}]
+        }
+    }
+    lappend spans \
+        [list 5 [expr {[tcl::mathfunc::min {*}[dict get $input_pads bitline_clamp]] + 0.6}] \
+            [expr {[tcl::mathfunc::min {*}[dict get $input_pads bias_mirror]] - 0.6}] bias_mirror] \
+        [list 5 [expr {[tcl::mathfunc::max {*}[dict get $input_pads bias_mirror]] + 0.6}] \
+            [tcl::mathfunc::min {*}[dict get $input_pads difference_mirror]] difference_mirror]
+    foreach span $spans {
+        lassign $span gap low high block
         set ground [expr {[dict get $origin $block] + 0.5}]
         set x [expr {2.4 + 1.4 * $gap + 0.7}]
         set moves {}
