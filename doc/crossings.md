@@ -37,8 +37,8 @@ figures sit closer to their limits than at the sign-off corners:
 
 The boot bench gives its supply-current figure only if the latch fired 16 times during the
 load and column 0 still had at least 5 uA of bias at the last strobe, so a load without bias
-cannot pass on its low current. We ran it once at tt on pattern 2, with the column as schematic, with the radio's
-source into `ibias` set to 0 and once to 3 uA. In both runs `sae` fired fewer than 16 times,
+cannot pass on its low current. We ran it at tt on pattern 2, with the column as schematic,
+once with the radio's source into `ibias` set to 0 and once set to 3 uA. In both runs `sae` fired fewer than 16 times,
 the measure of the last strobe found nothing, and the run gave no figure, which `signoff`
 counts as a failed run. The bias check itself (5 uA at the last strobe) was therefore not
 reached in either run.
