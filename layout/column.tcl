@@ -33,44 +33,49 @@ proc column_place {block script x y {orientation ""}} {
     select clear
 }
 
+# box of half-widths dx and dy about a point
+proc column_square {layer x y dx dy} {
+    column_paint $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
 # mcon with its metal1 drawn long in y
 proc column_mcon {x y} {
-    column_paint locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    column_paint metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
-    column_paint mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    column_square locali $x $y 0.085 0.085
+    column_square metal1 $x $y 0.115 0.145
+    column_square mcon $x $y 0.085 0.085
 }
 
 proc column_via1 {x y} {
-    column_paint metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    column_paint metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    column_paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    column_square metal1 $x $y 0.16 0.16
+    column_square metal2 $x $y 0.16 0.16
+    column_square via1 $x $y 0.13 0.13
 }
 
 # via1 onto a gate contact, kept low so it clears the source and drain strips
 proc column_gate_via1 {x y} {
-    column_paint metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    column_paint metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    column_paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    column_square metal1 $x $y 0.16 0.13
+    column_square metal2 $x $y 0.16 0.16
+    column_square via1 $x $y 0.13 0.13
 }
 
 # via1 from a vertical metal1 stub onto a horizontal metal2 line
 proc column_via1_turn {x y} {
-    column_paint metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    column_paint metal2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
-    column_paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    column_square metal1 $x $y 0.13 0.18
+    column_square metal2 $x $y 0.18 0.13
+    column_square via1 $x $y 0.13 0.13
 }
 
 proc column_via2 {x y} {
-    column_paint metal2 [expr {$x - 0.185}] [expr {$y - 0.16}] [expr {$x + 0.185}] [expr {$y + 0.16}]
-    column_paint metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    column_paint via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    column_square metal2 $x $y 0.185 0.16
+    column_square metal3 $x $y 0.2 0.2
+    column_square via2 $x $y 0.14 0.14
 }
 
 proc column_pad {name track y} {
     set x [expr {2.4 + 1.4 * $track}]
-    column_paint metal2 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
-    column_paint metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    column_paint via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    column_square metal2 $x $y 0.25 0.15
+    column_square metal3 $x $y 0.3 0.3
+    column_square via2 $x $y 0.14 0.14
     column_label $name metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
 }
 
