@@ -24,3 +24,11 @@ ss_cold the threshold also depends on the previous read (+2.2 % after an intact 
 points at the bit line's recovery between reads at the slowest corner rather than at the
 mirror inputs: with the shields the inputs carry 5.6 fF more to the rails, and removing all
 their capacitance from the extraction gave +0.2 %, removing only their coupling +1.9 %.
+
+Over 40 mismatch samples on the final extraction (`signoff sim signoff/skifuse.toml threshold`,
+outside CI, commit a86fabf) the mean offset is -1.08 % at tt, +0.82 % at ss_cold, -1.18 % at
+ff_hot, -1.66 % at sf_hot and -0.64 % at fs_cold. The project row `offset_mean` (within 1.5 %
+at each corner) is met at four corners and missed at sf_hot. These were its three recorded
+attempts: the schematic mends (every corner within 0.8 % without mismatch, schematic), the
+mirror-image layout of the twin nets, and the shielded mirror inputs. The row stays open
+with its best figure, -1.66 % at sf_hot.

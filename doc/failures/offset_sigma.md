@@ -1,10 +1,12 @@
 # Offset sigma above that of the first schematic
 
 The first schematic had an offset sigma of 2.40 % at tt over 40 mismatch samples. After the
-mends for mirror compliance and systematic offset it is 2.96 % (schematic, `signoff sim
-signoff/skifuse.toml threshold --corner tt --samples 40`), still well inside the
-specification's 5 % but above the 2.40 % that the column was to keep. The project row
-`offset_sigma_kept` holds it.
+mends for mirror compliance and systematic offset it is 2.96 % on the schematic (`signoff sim
+signoff/skifuse.toml threshold --corner tt --samples 40`) and 3.92 % on the extracted column
+(the same command on commit a86fabf, outside CI), still inside the specification's 5 % but
+above the 2.40 % that the column was to keep. The project row `offset_sigma_kept` holds it.
+On the extracted column the spread grows most at fs_cold (5.9 %), where one sample flips at
+12.9 kOhm.
 
 Runs on the same fixed seeds point at the causes. A draw is tied to a device's place in the
 netlist, so only variants with the same devices in the same order pair sample by sample.
@@ -17,6 +19,7 @@ netlist, so only variants with the same devices in the same order pair sample by
 | cascodes back to W 8 | 12 | 3.20 % | 3.26 % | 0.99 |
 | `vcasp` diode W 2.5 (from 3) | 6 | 3.67 % | 3.64 % | 1.00 |
 | clamp pair and its replica W 8 (from 4) | 10 | 3.36 % | 3.46 % | 0.99 |
+| NMOS sinks L 4 (from 2) | 16 | 3.14 % | 3.03 % | 0.91 |
 
 The first schematic itself, run again on the first 20 seeds, gave 2.74 %, against 3.13 % for
 the mended design on the same seeds; its draws land on other devices, so that pair is not
