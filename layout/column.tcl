@@ -38,44 +38,39 @@ proc column_square {layer x y dx dy} {
     column_paint $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
 }
 
+# contact stack about a point, given as layer, dx, dy triples
+proc column_stack {x y stack} {
+    foreach {layer dx dy} $stack {
+        column_square $layer $x $y $dx $dy
+    }
+}
+
 # mcon with its metal1 drawn long in y
 proc column_mcon {x y} {
-    column_square locali $x $y 0.085 0.085
-    column_square metal1 $x $y 0.115 0.145
-    column_square mcon $x $y 0.085 0.085
+    column_stack $x $y {locali 0.085 0.085  metal1 0.115 0.145  mcon 0.085 0.085}
 }
 
 proc column_via1 {x y} {
-    column_square metal1 $x $y 0.16 0.16
-    column_square metal2 $x $y 0.16 0.16
-    column_square via1 $x $y 0.13 0.13
+    column_stack $x $y {metal1 0.16 0.16  metal2 0.16 0.16  via1 0.13 0.13}
 }
 
 # via1 onto a gate contact, kept low so it clears the source and drain strips
 proc column_gate_via1 {x y} {
-    column_square metal1 $x $y 0.16 0.13
-    column_square metal2 $x $y 0.16 0.16
-    column_square via1 $x $y 0.13 0.13
+    column_stack $x $y {metal1 0.16 0.13  metal2 0.16 0.16  via1 0.13 0.13}
 }
 
 # via1 from a vertical metal1 stub onto a horizontal metal2 line
 proc column_via1_turn {x y} {
-    column_square metal1 $x $y 0.13 0.18
-    column_square metal2 $x $y 0.18 0.13
-    column_square via1 $x $y 0.13 0.13
+    column_stack $x $y {metal1 0.13 0.18  metal2 0.18 0.13  via1 0.13 0.13}
 }
 
 proc column_via2 {x y} {
-    column_square metal2 $x $y 0.185 0.16
-    column_square metal3 $x $y 0.2 0.2
-    column_square via2 $x $y 0.14 0.14
+    column_stack $x $y {metal2 0.185 0.16  metal3 0.2 0.2  via2 0.14 0.14}
 }
 
 proc column_pad {name track y} {
     set x [expr {2.4 + 1.4 * $track}]
-    column_square metal2 $x $y 0.25 0.15
-    column_square metal3 $x $y 0.3 0.3
-    column_square via2 $x $y 0.14 0.14
+    column_stack $x $y {metal2 0.25 0.15  metal3 0.3 0.3  via2 0.14 0.14}
     column_label $name metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
 }
 
@@ -87,6 +82,70 @@ proc column_tap {diffusion x1 y1 x2 y2} {
     column_paint locali $x1 $y1 $x2 $y2
     column_paint $contact [expr {$x1 + 0.2}] [expr {$middle - 0.085}] [expr {$x2 - 0.2}] [expr {$middle + 0.085}]
     column_paint mcon [expr {$x1 + 0.3}] [expr {$middle - 0.085}] [expr {$x2 - 0.3}] [expr {$middle + 0.085}]
+}
+
+# loads a block's cell and erases what an earlier run drew in it
+proc column_clear {block} {
+    load $block -silent
+    box values -100um -100um 100um 100um
+    erase *
+    erase labels
+    box values 0 0 0 0
+}
+
+# vssa and vdda rails of a block, 1 um wide, labelled over the whole rail or at its centre
+proc column_rails {width height label} {
+    column_paint metal1 0 0 $width 1.0
+    column_paint metal1 0 [expr {$height - 1.0}] $width $height
+    if {$label eq "whole"} {
+        column_label vssa metal1 0 0 $width 1.0
+        column_label vdda metal1 0 [expr {$height - 1.0}] $width $height
+    } else {
+        set middle [expr {$width / 2.0}]
+        column_label vssa metal1 $middle 0.5 $middle 0.5
+        column_label vdda metal1 $middle [expr {$height - 0.5}] $middle [expr {$height - 0.5}]
+    }
+}
+
+# Parameters of a generated MOSFET with its gate contacts on one side only (side top or
+# bottom). PMOS gate contacts sit 5 nm further out than the kit's, so the placing shift
+# below stays on grid.
+proc column_onesided_parameters {device w l nf side extra} {
+    set top [expr {$side eq "top"}]
+    set reach [expr {[string match *nfet* $device] ? 0.275 : 0.325}]
+    return [dict merge [sky130::${device}_defaults] \
+        [list w $w l $l nf $nf guard 0 topc $top botc [expr {!$top}] viasrc 0 viadrn 0 \
+             viagate 0 full_metal 0 min_allc 0 gate_to_polycont $reach] $extra]
+}
+
+# places it by the centre of its diffusion: the generator centres the outline, which is
+# longer on the contact side
+proc column_place_onesided {block device parameters x y} {
+    set shift [expr {([dict get $parameters gate_to_polycont] + 0.035) / 2.0}]
+    column_place $block [list sky130::${device}_draw $parameters] \
+        $x [expr {[dict get $parameters topc] ? $y + $shift : $y - $shift}]
+}
+
+# finger pitch of a generated MOSFET, which min_effl widens
+proc column_finger_pitch {l nf parameters} {
+    set half_length [expr {$l / 2.0}]
+    if {$nf > 1 && [dict exists $parameters min_effl]} {
+        set half_length [expr {max($half_length, [dict get $parameters min_effl] / 2.0)}]
+    }
+    return [expr {2.0 * $half_length + 0.29}]
+}
+
+# x of every gate and every diffusion contact, left to right, of nf fingers centred on x
+proc column_fingers {x nf pitch} {
+    set gates {}
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend gates [expr {$x + ($k - ($nf - 1) / 2.0) * $pitch}]
+    }
+    set contacts {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend contacts [expr {$x + ($k - $nf / 2.0) * $pitch}]
+    }
+    return [dict create gates $gates contacts $contacts]
 }
 
 # BITLINE CLAMP
@@ -121,9 +180,7 @@ proc draw_bitline_clamp {} {
 
     set height 13.6
 
-    load bitline_clamp -silent
-    box values -100um -100um 100um 100um
-    erase *
+    column_clear bitline_clamp
 
     # REFERENCE RESISTOR
     # Legs run along x, so the serpentine is drawn upright and turned a quarter clockwise,
@@ -263,12 +320,7 @@ proc draw_bitline_clamp {} {
     }
 
     # RAILS
-    column_paint metal1 0 0 40 1.0
-    box values 20um 0.5um 20um 0.5um
-    label vssa c metal1
-    column_paint metal1 0 [expr {$height - 1.0}] 40 $height
-    box values 20um [expr {$height - 0.5}]um 20um [expr {$height - 0.5}]um
-    label vdda c metal1
+    column_rails 40 $height centre
 
     # PORT PADS
     column_pad bl 0 [dict get $bus_y bl]
@@ -286,35 +338,14 @@ proc draw_bitline_clamp {} {
 # or bottom) at height y_gate. Returns the x of every gate and diffusion contact,
 # left to right, the centre y, the right edge and the y of the gate contacts.
 proc bias_mirror_fet {device w l nf left y_gate side {extra {}}} {
-    set top [expr {$side eq "top"}]
-
-    # PMOS gate contacts 5 nm further out than the kit's, so the shift below stays on grid
-    set reach [expr {[string match *nfet* $device] ? 0.275 : 0.325}]
-    set parameters [dict merge [sky130::${device}_defaults] \
-        [list w $w l $l nf $nf guard 0 topc $top botc [expr {!$top}] viasrc 0 viadrn 0 \
-             viagate 0 full_metal 0 min_allc 0 gate_to_polycont $reach] $extra]
-    set half_length [expr {$l / 2.0}]
-    if {$nf > 1 && [dict exists $parameters min_effl]} {
-        set half_length [expr {max($half_length, [dict get $parameters min_effl] / 2.0)}]
-    }
-    set pitch [expr {2.0 * $half_length + 0.29}]
+    set parameters [column_onesided_parameters $device $w $l $nf $side $extra]
+    set reach [dict get $parameters gate_to_polycont]
+    set pitch [column_finger_pitch $l $nf $parameters]
     set x [expr {$left + $nf * $pitch / 2.0 + 0.145}]
-    set y [expr {$top ? $y_gate - $reach - $w / 2.0 : $y_gate + $reach + $w / 2.0}]
+    set y [expr {$side eq "top" ? $y_gate - $reach - $w / 2.0 : $y_gate + $reach + $w / 2.0}]
+    column_place_onesided bias_mirror $device $parameters $x $y
 
-    # the generator centres the outline, which is longer on the contact side
-    set shift [expr {($reach + 0.035) / 2.0}]
-    column_place bias_mirror [list sky130::${device}_draw $parameters] \
-        $x [expr {$top ? $y + $shift : $y - $shift}]
-
-    set gates {}
-    for {set k 0} {$k < $nf} {incr k} {
-        lappend gates [expr {$x + ($k - ($nf - 1) / 2.0) * $pitch}]
-    }
-    set contacts {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        lappend contacts [expr {$x + ($k - $nf / 2.0) * $pitch}]
-    }
-    return [dict create gates $gates contacts $contacts y $y gate_y $y_gate \
+    return [dict create {*}[column_fingers $x $nf $pitch] y $y gate_y $y_gate \
         right [expr {$left + $nf * $pitch + 0.29}] \
         low [expr {$y - $w / 2.0 - 0.02}] high [expr {$y + $w / 2.0 + 0.02}]]
 }
@@ -383,11 +414,7 @@ proc draw_bias_mirror {} {
         dict set bias_mirror_lines $net [expr {6.4 + 0.5 * $level}]
     }
 
-    load bias_mirror -silent
-    box values -100um -100um 100um 100um
-    erase *
-    erase labels
-    box values 0 0 0 0
+    column_clear bias_mirror
 
     set nfet sky130_fd_pr__nfet_01v8
     set pfet sky130_fd_pr__pfet_01v8
@@ -447,12 +474,7 @@ proc draw_bias_mirror {} {
     set x_head_vssa [expr {$x_resistor + $half_w - 0.345}]
 
     # RAILS, TAPS AND WELL
-    column_paint metal1 0 0 $width 1.0
-    column_paint metal1 0 [expr {$height - 1.0}] $width $height
-    box values 0 0 ${width}um 1.0um
-    label vssa c metal1
-    box values 0 [expr {$height - 1.0}]um ${width}um ${height}um
-    label vdda c metal1
+    column_rails $width $height whole
     set right_n [expr {[dict get $replica right] + 1.7}]
     column_tap psd 0.9 $y_ptap $right_n [expr {$y_ptap + 0.45}]
     column_paint metal1 0.9 1.0 $right_n [expr {$y_ptap + 0.45}]
@@ -670,6 +692,25 @@ proc difference_mirror_drop {terminal y} {
     column_via1 $x $y
 }
 
+# Twin rows of tracks: in the upper row each net sits at y_up plus its slot, in the lower
+# row at y_down minus its twin's slot, so both nets of a twin pair meet the same neighbours.
+proc difference_mirror_rows {tracks_name up down nets slots twin y_up y_down} {
+    upvar $tracks_name tracks
+    foreach net $nets {
+        dict set tracks $up $net [expr {$y_up + [dict get $slots $net]}]
+        dict set tracks $down $net [expr {$y_down - [dict get $slots [dict get $twin $net]]}]
+    }
+}
+
+# metal2 lines from each net's tap at x to the east end (cell side) or the west end
+proc difference_mirror_lines {row side cell_side east west} {
+    dict for {net y} $row {
+        set x [dict get $side $net]
+        column_wire metal2 0.32 $x $y [expr {$net in $cell_side ? $east : $west}] $y
+        column_via1 $x $y
+    }
+}
+
 proc draw_difference_mirror {} {
     # SIZES
     set mirror_w 4.0   ;# XP1 to XP6, W 8 each in two fingers
@@ -685,9 +726,7 @@ proc draw_difference_mirror {} {
     set small_nl 0.15
     set small_pl 0.25
 
-    load difference_mirror -silent
-    box values -100um -100um 100um 100um
-    erase *
+    column_clear difference_mirror
 
     # NETS
     # The cell side (dc, a, nc, sc1 to sc3) is wired as the mirror image of the
@@ -796,20 +835,10 @@ proc draw_difference_mirror {} {
     # track stacks over the rows
     set array_west [expr {$array_left - 0.01}]
     set array_east [expr {$array_right + 0.01}]
-    foreach net {dc dr a b nc nr} {
-        dict set track ct $net [expr {$ct_y + [dict get $out_slot $net]}]
-        dict set track cb $net [expr {$cb_y - [dict get $out_slot [dict get $twin $net]]}]
-    }
-    foreach net {sc1 sr1 sc2 sr2 sc3 sr3} {
-        dict set track m1 $net [expr {$m1_y + [dict get $sc_slot $net]}]
-        dict set track m2 $net [expr {$m2_y - [dict get $sc_slot [dict get $twin $net]]}]
-    }
+    difference_mirror_rows track ct cb {dc dr a b nc nr} $out_slot $twin $ct_y $cb_y
+    difference_mirror_rows track m1 m2 {sc1 sr1 sc2 sr2 sc3 sr3} $sc_slot $twin $m1_y $m2_y
     foreach row {ct cb} {
-        dict for {net y} [dict get $track $row] {
-            set x [dict get $side $net]
-            column_wire metal2 0.32 $x $y [expr {$net in $cell_side ? $array_east : $array_west}] $y
-            column_via1 $x $y
-        }
+        difference_mirror_lines [dict get $track $row] $side $cell_side $array_east $array_west
     }
     foreach row {m1 m2} {
         dict for {net y} [dict get $track $row] {
@@ -895,16 +924,9 @@ proc draw_difference_mirror {} {
     # sink tracks, run past the array to the same length on both sides
     set sink_west 8.5
     set sink_east [expr {40.0 - $sink_west}]
-    foreach net {a nc nr b} {
-        dict set track high $net [expr {$sink_high + [dict get $sink_slot $net]}]
-        dict set track low $net [expr {$sink_low - [dict get $sink_slot [dict get $twin $net]]}]
-    }
+    difference_mirror_rows track high low {a nc nr b} $sink_slot $twin $sink_high $sink_low
     foreach row {high low} {
-        dict for {net y} [dict get $track $row] {
-            set x [dict get $side $net]
-            column_wire metal2 0.32 $x $y [expr {$net in $cell_side ? $sink_east : $sink_west}] $y
-            column_via1 $x $y
-        }
+        difference_mirror_lines [dict get $track $row] $side $cell_side $sink_east $sink_west
     }
 
     foreach {row y order flip} $sink_rows {
@@ -1068,12 +1090,7 @@ proc draw_difference_mirror {} {
     }
 
     # RAILS
-    column_paint metal1 0 0 40 1.0
-    box values 20um 0.5um 20um 0.5um
-    label vssa c metal1
-    column_paint metal1 0 [expr {$height - 1.0}] 40 $height
-    box values 20um [expr {$height - 0.5}]um 20um [expr {$height - 0.5}]um
-    label vdda c metal1
+    column_rails 40 $height centre
 
     # PORT PADS
     column_pad pd_n 7 $pdn_y
@@ -1099,21 +1116,9 @@ proc sense_latch_fet {device w l nf x y {extra {}}} {
              full_metal 0 min_allc 0] $extra]
     column_place sense_latch [list sky130::${device}_draw $parameters] $x $y
 
-    set half_length [expr {$l / 2.0}]
-    if {$nf > 1 && [dict exists $parameters min_effl]} {
-        set half_length [expr {max($half_length, [dict get $parameters min_effl] / 2.0)}]
-    }
-    set pitch [expr {2.0 * $half_length + 0.29}]
-    set gates {}
-    for {set k 0} {$k < $nf} {incr k} {
-        lappend gates [expr {$x + ($k - ($nf - 1) / 2.0) * $pitch}]
-    }
-    set contacts {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        lappend contacts [expr {$x + ($k - $nf / 2.0) * $pitch}]
-    }
+    set pitch [column_finger_pitch $l $nf $parameters]
     set reach [expr {[string match *nfet* $device] ? 0.275 : 0.32}]
-    return [dict create gates $gates contacts $contacts \
+    return [dict create {*}[column_fingers $x $nf $pitch] \
         top [expr {$y + $w / 2.0 + $reach}] bottom [expr {$y - $w / 2.0 - $reach}]]
 }
 
@@ -1170,11 +1175,7 @@ proc draw_sense_latch {} {
     set pfet sky130_fd_pr__pfet_01v8
     set plvt sky130_fd_pr__pfet_01v8_lvt
 
-    load sense_latch -silent
-    box values -100um -100um 100um 100um
-    erase *
-    erase labels
-    box values 0 0 0 0
+    column_clear sense_latch
 
     # NMOS ROW 1
     # Stretched finger pitch lets both gate contacts of the short tail sit side by side.
@@ -1205,14 +1206,9 @@ proc draw_sense_latch {} {
     }
 
     # RAILS AND WELLS
-    column_paint metal1 0 0 $width 1.0
-    column_paint metal1 0 [expr {$height - 1.0}] $width $height
+    column_rails $width $height whole
     column_paint metal1 [expr {$axis - 4.9}] 1.0 [expr {$axis + 4.9}] 1.3
     column_paint metal1 [expr {$axis - 4.9}] $y_ntap [expr {$axis + 4.9}] [expr {$height - 1.0}]
-    box values 0 0 ${width}um 1.0um
-    label vssa c metal1
-    box values 0 [expr {$height - 1.0}]um ${width}um ${height}um
-    label vdda c metal1
 
     # p+ guard ring round the NMOS
     set left [expr {$axis - 4.9}]
@@ -1353,35 +1349,23 @@ proc draw_sense_latch {} {
 # the centre of its fingers. Returns the x of every gate and diffusion contact,
 # left to right, and the y of the gate contacts.
 proc output_latch_fet {device w l nf x y side {extra {}}} {
-    set top [expr {$side eq "top"}]
+    set parameters [column_onesided_parameters $device $w $l $nf $side $extra]
+    column_place_onesided output_latch $device $parameters $x $y
 
-    # PMOS gate contacts 5 nm further out than the kit's, so the shift below stays on grid
-    set reach [expr {[string match *nfet* $device] ? 0.275 : 0.325}]
-    set parameters [dict merge [sky130::${device}_defaults] \
-        [list w $w l $l nf $nf guard 0 topc $top botc [expr {!$top}] viasrc 0 viadrn 0 \
-             viagate 0 full_metal 0 min_allc 0 gate_to_polycont $reach] $extra]
-
-    # the generator centres the outline, which is longer on the contact side
-    set shift [expr {($reach + 0.035) / 2.0}]
-    column_place output_latch [list sky130::${device}_draw $parameters] \
-        $x [expr {$top ? $y + $shift : $y - $shift}]
-
-    set half_length [expr {$l / 2.0}]
-    if {$nf > 1 && [dict exists $parameters min_effl]} {
-        set half_length [expr {max($half_length, [dict get $parameters min_effl] / 2.0)}]
-    }
-    set pitch [expr {2.0 * $half_length + 0.29}]
-    set gates {}
-    for {set k 0} {$k < $nf} {incr k} {
-        lappend gates [expr {$x + ($k - ($nf - 1) / 2.0) * $pitch}]
-    }
-    set contacts {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        lappend contacts [expr {$x + ($k - $nf / 2.0) * $pitch}]
-    }
-    set y_contact [expr {$top ? $y + $w / 2.0 + $reach : $y - $w / 2.0 - $reach}]
-    return [dict create gates $gates contacts $contacts gate_y $y_contact \
+    set reach [dict get $parameters gate_to_polycont]
+    set pitch [column_finger_pitch $l $nf $parameters]
+    set y_contact [expr {$side eq "top" ? $y + $w / 2.0 + $reach : $y - $w / 2.0 - $reach}]
+    return [dict create {*}[column_fingers $x $nf $pitch] gate_y $y_contact \
         low [expr {$y - $w / 2.0 - 0.02}] high [expr {$y + $w / 2.0 + 0.02}]]
+}
+
+# NMOS and PMOS drains up to a metal1 line at y_line, which runs on from the PMOS drain to x_to
+proc output_latch_join {x_n y_n x_p y_p y_line x_to} {
+    column_mcon $x_n $y_n
+    column_wire metal1 0.23 $x_n $y_n $x_n $y_line
+    column_mcon $x_p $y_p
+    column_wire metal1 0.23 $x_p $y_p $x_p $y_line
+    column_wire metal1 0.23 $x_p $y_line $x_to $y_line
 }
 
 proc draw_output_latch {} {
@@ -1416,11 +1400,7 @@ proc draw_output_latch {} {
     set y_ntap [expr {$height - 1.45}]
     set line_w 0.3
 
-    load output_latch -silent
-    box values -100um -100um 100um 100um
-    erase *
-    erase labels
-    box values 0 0 0 0
+    column_clear output_latch
 
     # DEVICES
     # Side -1 is the reset gate and the dout_n half of the latch, side 1 the set
@@ -1439,12 +1419,7 @@ proc draw_output_latch {} {
     }
 
     # RAILS AND TAPS
-    column_paint metal1 0 0 $width 1.0
-    column_paint metal1 0 [expr {$height - 1.0}] $width $height
-    box values 0 0 ${width}um 1.0um
-    label vssa c metal1
-    box values 0 [expr {$height - 1.0}]um ${width}um ${height}um
-    label vdda c metal1
+    column_rails $width $height whole
     set left [expr {$axis - 5.6}]
     set right [expr {$axis + 5.6}]
     column_tap psd $left $y_ptap $right [expr {$y_ptap + 0.45}]
@@ -1495,22 +1470,14 @@ proc draw_output_latch {} {
         set x_middle [lindex [dict get $gate_p($side) contacts] 1]
         set x_target [lindex [dict get $latch_n($side) gates] $outer_gate]
         set y_middle [expr {$y_pdiff + $gate_pw / 2.0}]
-        column_mcon $x_drain $y_n
-        column_wire metal1 0.23 $x_drain $y_n $x_drain $y_gate_out
-        column_mcon $x_middle $y_middle
-        column_wire metal1 0.23 $x_middle $y_middle $x_middle $y_gate_out
-        column_wire metal1 0.23 $x_middle $y_gate_out $x_target $y_gate_out
+        output_latch_join $x_drain $y_n $x_middle $y_middle $y_gate_out $x_target
         column_mcon $x_target $y_gate_out
 
         # latch output to its own line, inner gate from the other line
         set x_drain [lindex [dict get $latch_n($side) contacts] $outer]
         set x_middle [lindex [dict get $latch_p($side) contacts] 1]
         set y_middle [expr {([dict get $latch_p($side) low] + [dict get $latch_p($side) high]) / 2.0}]
-        column_mcon $x_drain $y_n
-        column_wire metal1 0.23 $x_drain $y_n $x_drain $y_latch_out
-        column_mcon $x_middle $y_middle
-        column_wire metal1 0.23 $x_middle $y_middle $x_middle $y_latch_out
-        column_wire metal1 0.23 $x_middle $y_latch_out $x_drain $y_latch_out
+        output_latch_join $x_drain $y_n $x_middle $y_middle $y_latch_out $x_drain
         column_via1_turn $x_drain $y_own
         set x_feedback [lindex [dict get $latch_n($side) gates] $inner_gate]
         column_mcon $x_feedback $y_other

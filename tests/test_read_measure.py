@@ -103,6 +103,19 @@ def figures(lines):
     return out
 
 
+def threshold_fails(tmp_path, match, orders_asked=None):
+    """The measure must refuse the run in tmp_path with an error matching match."""
+    with pytest.raises(rm.MeasureError, match=match):
+        rm.threshold(str(tmp_path), vdsat=fixed_vdsat, orders_asked=orders_asked)
+
+
+def edit_file(path, old, new):
+    """Replaces the first old in the file by new."""
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+
+
 def test_known_flip_points_and_strobe_figures(tmp_path):
     write_steps(tmp_path, 23.7e3, 19.2e3)
     write_final(tmp_path)
@@ -149,15 +162,13 @@ def test_headroom_takes_the_least_in_either_place(tmp_path, worst):
 def test_inverted_reading_fails(tmp_path):
     write_steps(tmp_path, 23.7e3, 19.2e3, inverted=True)
     write_final(tmp_path)
-    with pytest.raises(rm.MeasureError, match="bracket"):
-        rm.threshold(str(tmp_path), vdsat=fixed_vdsat)
+    threshold_fails(tmp_path, "bracket")
 
 
 def test_bracket_that_never_flips_fails(tmp_path):
     write_steps(tmp_path, 100e3, 19.2e3)
     write_final(tmp_path)
-    with pytest.raises(rm.MeasureError, match="bracket"):
-        rm.threshold(str(tmp_path), vdsat=fixed_vdsat)
+    threshold_fails(tmp_path, "bracket")
 
 
 def test_reused_plot_fails(tmp_path):
@@ -165,42 +176,31 @@ def test_reused_plot_fails(tmp_path):
     plots[5] = plots[4]
     write_steps(tmp_path, 23.7e3, 19.2e3, plots=plots)
     write_final(tmp_path)
-    with pytest.raises(rm.MeasureError, match="reused"):
-        rm.threshold(str(tmp_path), vdsat=fixed_vdsat)
+    threshold_fails(tmp_path, "reused")
 
 
 def test_short_run_fails(tmp_path):
     write_steps(tmp_path, 23.7e3, 19.2e3, tend=100e-9)
     write_final(tmp_path)
-    with pytest.raises(rm.MeasureError, match="short"):
-        rm.threshold(str(tmp_path), vdsat=fixed_vdsat)
+    threshold_fails(tmp_path, "short")
 
 
-def test_garbled_line_fails(tmp_path):
+@pytest.mark.parametrize("name, old, new, match", [
+    ("threshold_steps.txt", "step 1 4 ", "step 1 4 x", "unreadable"),  # a garbled line
+    ("threshold_final.txt", "v(sae)", "v(sax)", "no vector"),  # a vector missing
+    ("threshold_steps.txt", "orders 2", "orders 1", "more than 1"),  # steps beyond the order count
+])
+def test_edited_run_fails(tmp_path, name, old, new, match):
     write_steps(tmp_path, 23.7e3, 19.2e3)
     write_final(tmp_path)
-    path = tmp_path / "threshold_steps.txt"
-    path.write_text(path.read_text().replace("step 1 4 ", "step 1 4 x", 1))
-    with pytest.raises(rm.MeasureError, match="unreadable"):
-        rm.threshold(str(tmp_path), vdsat=fixed_vdsat)
+    edit_file(tmp_path / name, old, new)
+    threshold_fails(tmp_path, match)
 
 
 def test_missing_files_fail(tmp_path):
-    with pytest.raises(rm.MeasureError, match="missing"):
-        rm.threshold(str(tmp_path), vdsat=fixed_vdsat)
+    threshold_fails(tmp_path, "missing")
     write_steps(tmp_path, 23.7e3, 19.2e3)
-    with pytest.raises(rm.MeasureError, match="missing"):
-        rm.threshold(str(tmp_path), vdsat=fixed_vdsat)
-
-
-def test_missing_vector_fails(tmp_path):
-    write_steps(tmp_path, 23.7e3, 19.2e3)
-    write_final(tmp_path)
-    path = tmp_path / "threshold_final.txt"
-    text = path.read_text().replace("v(sae)", "v(sax)", 1)
-    path.write_text(text)
-    with pytest.raises(rm.MeasureError, match="no vector"):
-        rm.threshold(str(tmp_path), vdsat=fixed_vdsat)
+    threshold_fails(tmp_path, "missing")
 
 
 def test_command_line_prints_nothing_on_failure(tmp_path, capsys):
@@ -314,25 +314,12 @@ def test_one_order_prints_one_flip_point(tmp_path):
 def test_order_count_must_be_the_one_asked(tmp_path):
     write_steps(tmp_path, 23.7e3)
     write_final(tmp_path)
-    with pytest.raises(rm.MeasureError, match="asked"):
-        rm.threshold(str(tmp_path), vdsat=fixed_vdsat, orders_asked=2)
-    path = tmp_path / "threshold_steps.txt"
-    path.write_text(path.read_text().replace("orders 1\n", ""))
-    with pytest.raises(rm.MeasureError, match="order count"):
-        rm.threshold(str(tmp_path), vdsat=fixed_vdsat)
-
-
-def test_steps_beyond_the_order_count_fail(tmp_path):
-    write_steps(tmp_path, 23.7e3, 19.2e3)
-    write_final(tmp_path)
-    path = tmp_path / "threshold_steps.txt"
-    path.write_text(path.read_text().replace("orders 2", "orders 1"))
-    with pytest.raises(rm.MeasureError, match="more than 1"):
-        rm.threshold(str(tmp_path), vdsat=fixed_vdsat)
+    threshold_fails(tmp_path, "asked", orders_asked=2)
+    edit_file(tmp_path / "threshold_steps.txt", "orders 1\n", "")
+    threshold_fails(tmp_path, "order count")
 
 
 def test_strobe_figures_from_another_step_fail(tmp_path):
     write_steps(tmp_path, 23.7e3, final_step=rm.STEPS - 2)
     write_final(tmp_path)
-    with pytest.raises(rm.MeasureError, match="last step"):
-        rm.threshold(str(tmp_path), vdsat=fixed_vdsat)
+    threshold_fails(tmp_path, "last step")

@@ -2,7 +2,7 @@
 
 The five sign-off corners pair slow transistors with cold, high supply with fast and hot, and
 move the poly resistors and capacitors with the transistors. Before the corners were taken as
-closed we ran each block's shortest bench once at four crossings that those corners leave out.
+closed, each block's shortest bench was run once at four crossings that those corners leave out.
 The read-path blocks, the timer, the bias generator and the word-line drivers are all in the
 one-column `access` and `threshold` benches, and `wake` adds the logic and the whole macro.
 
@@ -24,7 +24,7 @@ drawn column extracted and the rest of the macro as schematic, without mismatch.
 | `ff_hot_rc_high` | 11.10 / 10.92 | 24.17 / 23.91 | -0.7 | 56 | 399.1 | 0.60 |
 | `ss_cold_rc_low` | 11.13 / 10.97 | 16.02 / 16.55 | +2.7 | 65 | 399.1 | 0.20 |
 
-Every row of the specification and every row of our own that these benches print was met
+Every row of the specification and every row of the project's own that these benches print was met
 at all four crossings, and no block stopped working, so no case was added as a row. Two
 figures sit closer to their limits than at the sign-off corners:
 - At ff and 85 C with a 1.62 V supply the input cascodes keep only 11 mV at the strobe, against
@@ -37,7 +37,7 @@ figures sit closer to their limits than at the sign-off corners:
 
 The boot bench gives its supply-current figure only if the latch fired 16 times during the
 load and column 0 still had at least 5 uA of bias at the last strobe, so a load without bias
-cannot pass on its low current. We ran it at tt on pattern 2, with the column as schematic,
+cannot pass on its low current. It was run at tt on pattern 2, with the column as schematic,
 once with the radio's source into `ibias` set to 0 and once set to 3 uA. In both runs `sae` fired fewer than 16 times,
 the measure of the last strobe found nothing, and the run gave no figure, which `signoff`
 counts as a failed run. The bias check itself (5 uA at the last strobe) was therefore not

@@ -26,7 +26,7 @@ the mended design on the same seeds; its draws land on other devices, so that pa
 matched. Measured the old way (the reference resistor's own current sampled at the strobe),
 the mended design gives 3.05 % on those 20 samples, so the new measure is not the cause.
 
-What we tried, as recorded attempts at the 2.40 % limit:
+What was tried, as recorded attempts at the 2.40 % limit:
 1. The mended design as it stands: 2.96 %.
 2. A 47 % longer integration (the 8.5 um capacitor): 11 % less sigma, but read access at
    ss_cold grew from 13.5 to 18.5 ns, too close to the 20 ns limit for the drawn column.
