@@ -32,13 +32,13 @@ test: rtl check-generated
 
 # SIMULATION
 
-boot: rtl
+boot: rtl layout
 	signoff sim $(CONFIG) boot --corner $(CORNER) --at pattern=0
 
-sim: rtl
+sim: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
 # LAYOUT

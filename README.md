@@ -14,6 +14,11 @@ High-Speed CMOS Current Comparator Suitable for Algorithmic Analog-to-Digital Co
 section 2). The reference branch is a replica of a cell path with its own word line, so
 both sides start each read from the same state.
 
+One column's read path, its five blocks from the bitline clamp to the output latch, is drawn
+in Magic from the kit's device generators (`layout/column.tcl`) and extracted. The benches
+read through that extracted column; the bias generator, timer, word-line drivers, array and
+logic are still schematic.
+
 ## Block diagram
 
 ```
@@ -34,7 +39,7 @@ both sides start each read from the same state.
          |      +-----+------+  |         |                      |
          |            | eq sae  |         |                      |
    +-----v------------v---------|---------v------------+         |
-   | column x16                 |                      |         |
+   | column x16 (drawn: 40 x 105.16 um)                |         |
    |  bias_mirror -> bitline_clamp -> difference_mirror|         |
    |           -> sense_latch -> output_latch ---------+---------+
    +------------------+--------------------------------+
@@ -47,32 +52,82 @@ both sides start each read from the same state.
 
 ## Results
 
-The figures below come from the clean-clone CI run (`.ci/run`) of commit 79ecfed, taken
-from that run's `build/signoff/skifuse/spec/table.md`. Every figure comes from the schematic:
-no layout is drawn yet. The verdict of that run was SIGNOFF OPEN, with every failing item on
-the pending list.
+The figures below come from the clean-clone CI run (`.ci/run`, empty HOME) of commit
+ce76617, taken from that run's `build/signoff/skifuse/spec/table.md` and
+`build/signoff/skifuse_column/spec/table.md`. The column's read path is the extracted
+layout in every bench; the bias generator, timer, word-line drivers, array and logic are
+schematic. (`signoff` marks these rows "met on the schematic" because those other blocks
+have no layout; its row titles name the extracted column.) The verdicts of that run were
+SIGNOFF OPEN for the macro, with every failing item on the pending list, and SIGNOFF PASS
+for the drawn column.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Read threshold, 5 corners x 40 mismatch samples | 12 to 32 kOhm | 14.37 kOhm (greatest 24.44) | fs_cold, sample 17 | met, schematic |
-| Threshold offset sigma, 40 samples | at most 5 % | 2.40 % | tt | met, schematic |
-| Read access, intact fuse | at most 20 ns | 13.31 ns | ss_cold | met, schematic |
-| Read access, blown fuse | at most 20 ns | 13.45 ns | ss_cold | met, schematic |
-| Wake-up, request to first valid word | at most 500 ns | 399.1 ns | every corner | met, schematic |
-| Power-down current, pin current included | at most 1 uA | 0.32 uA | ff_hot | met, schematic |
-| Boot load, patterns 0, 1 and 3 | 256 bits | 256 | tt | met, schematic |
-| Boot load, patterns 0 and 1 | 256 bits | 256 | every corner | met, schematic |
-| Boot-load supply current, all intact | at most 6 mA | 1.53 mA | tt | met, schematic |
+| Read threshold, 5 corners x 40 mismatch samples | 12 to 32 kOhm | 12.90 kOhm (greatest 26.94) | fs_cold, sample 36 | met, extracted column |
+| Threshold offset sigma, 40 samples | at most 5 % | 3.92 % | tt | met, extracted column |
+| Read access, intact fuse | at most 20 ns | 13.66 ns | ss_cold | met, extracted column |
+| Read access, blown fuse | at most 20 ns | 13.69 ns | ss_cold | met, extracted column |
+| Read access of the drawn column, blown fuse (`skifuse_column`) | at most 20 ns | 13.69 ns | ss_cold | met, extracted column |
+| Wake-up, request to first valid word | at most 500 ns | 399.1 ns | every corner | met, extracted column |
+| Power-down current, pin current included | at most 1 uA | 0.60 uA | ff_hot | met, extracted column |
+| Boot load, patterns 0, 1 and 3 | 256 bits | 256 | tt | met, extracted column |
+| Boot load, patterns 0 and 1 | 256 bits | 256 | every corner | met, extracted column |
+| Boot-load supply current, all intact | at most 6 mA | 1.70 mA | tt | met, extracted column |
+| DRC and LVS of the drawn column (`skifuse_column`) | no errors, match | none, match | | met, layout |
 | Model threshold against transistors | at most 10 % | not measured | | pending, no model yet |
 | Logic bench, reset test, flow rows | | not measured | | pending, not built yet |
 
-Stretch rows, which gate nothing: the offset sigma misses 2 % (2.40 %), and read access
-misses 8 ns at every corner (8.40 to 13.45 ns). The boot-load current is that of `vdda`;
+Stretch rows, which gate nothing: the offset sigma misses 2 % (3.92 %), and read access
+misses 8 ns at every corner (8.69 to 13.69 ns). The boot-load current is that of `vdda`;
 the logic's own current is not simulated.
 
-The threshold bench also prints figures of the project's own. In a `signoff sim` run at tt
-without mismatch (schematic), the flip point is 19.05 kOhm after a blown read and
-18.84 kOhm after an intact read, a history shift of -1.1 %, which is one bisection step.
+The project's own rows, from the same run and the same threshold runs:
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| `mirror_headroom`: least Vds - Vdsat of the clamp and mirror devices at the strobe | at least 0 mV | 28.3 mV | ff_hot, sample 16 | met |
+| `offset_mean`: mean offset of 40 samples at each corner | -1.5 to 1.5 % | -1.66 % | sf_hot | missed, pending |
+| `threshold_history`: threshold after a blown and after an intact read, no mismatch | 12 to 32 kOhm | 16.91 kOhm (greatest 24.17) | fs_cold | met |
+| `offset_sigma_kept`: offset sigma at tt held at the 2.40 % of the first schematic | at most 2.40 % | 3.92 % | tt | missed, pending |
+| `dout_hold`: `dout` holds through the equalise edge | 1 | 1 | every corner | met |
+
+By corner, over the 40 mismatch samples of the same run (extracted column):
+
+| Corner | Threshold, kOhm: least / mean / greatest | Offset mean / sigma, % | Least headroom, mV | History shift, % | Access blown / intact, ns | Power-down current, uA |
+|---|---|---|---|---|---|---|
+| tt | 18.24 / 20.49 / 22.90 | -1.08 / 3.92 | 70.4 | -1.1 | 10.28 / 10.19 | 0.23 |
+| ss_cold | 19.47 / 21.85 / 24.17 | +0.82 / 3.90 | 61.2 | +2.2 | 13.69 / 13.66 | 0.20 |
+| ff_hot | 15.85 / 18.20 / 20.77 | -1.18 / 4.38 | 28.3 | -1.1 | 8.82 / 8.69 | 0.60 |
+| sf_hot | 21.93 / 24.25 / 26.94 | -1.66 / 3.53 | 83.1 | -1.1 | 10.67 / 10.42 | 0.28 |
+| fs_cold | 12.90 / 16.90 / 19.26 | -0.64 / 5.87 | 38.1 | 0.0 | 10.58 / 10.46 | 0.18 |
+
+The offset sigmas at corners other than tt and the history shifts are read from the
+threshold runs' own logs (`offset_pct`, `history_shift_pct`); no row judges them. The
+bisection step is 1.1 %, so a history shift of 1.1 % is one step. The lowest threshold,
+12.90 kOhm at fs_cold, is 7.5 % above its limit, and fs_cold has the widest spread.
+`doc/crossings.md` gives the benches at four crossings of the specification's ranges.
+
+## Layout
+
+`make layout` runs `layout/column.tcl` in Magic and writes `build/layout/column.gds`. The
+column is 40.00 x 105.16 um, 4206.4 um2 (`column.area_um2` of the `skifuse_column` run
+above), with the five blocks stacked from the array side up:
+
+| Block | From y, um | Drawn as |
+|---|---|---|
+| `bitline_clamp` | 0 | clamp pair D A B B A D with dummies in a guard ring; the reference resistor one serpentine res_high_po device |
+| `bias_mirror` | 14.60 | column bias input, cascode bias, clamp-gate replica, keep-alive sinks, latch common mode, input precharge and power-down switches |
+| `difference_mirror` | 33.60 | six PMOS mirror devices in two common-centroid rows of six fingers and two dummies, cascodes beside them in the same order, NMOS sinks common-centroid with dummies |
+| `sense_latch` | 78.16 | latch and its switches mirror-symmetric about the line between A and B |
+| `output_latch` | 96.21 | set-reset latch gated by `sae` |
+
+Rails and control lines run across the column, so columns abut at a 40 um pitch. The
+extraction holds the devices and the wire capacitance; wire resistance is not extracted.
+In the CI run above, DRC found no errors and LVS matched the column's schematic.
+
+![Drawn column, rendered with KLayout](doc/column_layout.png)
+
+`make layout-plot` renders `doc/column_layout.png` from the GDS.
 
 ## Ports
 
@@ -97,43 +152,48 @@ counts the pin current in the power-down current.
 ## Setting up and running
 
 The project needs ngspice 45 with XSPICE and its Icarus bridge (d_cosim, `ivlng`), Icarus
-Verilog, Python 3 with pytest, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
-project's sign-off command. `.ci/run` installs what the machine does not bring and runs
-everything that CI runs.
+Verilog, Magic, netgen, KLayout, Python 3 with pytest, the SKY130 kit under `$PDK_ROOT`, and
+`signoff`, the project's sign-off command. `.ci/run` installs what the machine does not
+bring and runs everything that CI runs.
 
 ```
-make boot    # builds the logic and runs one boot load of the whole macro at tt
+make boot    # draws the column, builds the logic and runs one boot load of the whole macro at tt
 make test    # the measurement tests and the check of the generated netlists
 ```
 
 `make sim BENCH=threshold CORNER=ss_cold` runs one bench at one corner without mismatch.
-`signoff run signoff/skifuse.toml` runs every row at every corner. Its last line is the
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is listed in `signoff/pending`, which holds every unmet row and every part that is
-not built yet.
+`signoff run signoff/skifuse.toml` runs every row at every corner, and
+`signoff run signoff/skifuse_column.toml` checks the drawn column (DRC, LVS, extraction and
+its read access). The last line of each is the verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds
+every unmet row and every part that is not built yet.
 
 ## Benches
 
-CPU time is for one run of one thread at tt, measured here with `time` on `signoff sim`.
+Times are the wall time of each single-thread ngspice run at tt in the CI run of ce76617,
+read from its run folders, with eight runs at a time on eight cores.
 
-| Bench | Circuit | Prints | CPU time at tt |
+| Bench | Circuit | Prints | Time at tt |
 |---|---|---|---|
-| `threshold` | one column with its bias generator, timer, word-line drivers, 16 cells and the gate loads of the other 15 columns; a bisection of 10 steps in each order of the two reads before the cell under test | `r_flip_kohm`, `offset_pct`, `headroom_mv`, `vcm_eq_mv`, `history_shift_pct` | 34 s (31 s on average for a mismatch sample) |
-| `access` | the same column reading blown, intact, blown, with `dout` preset opposite | `t_intact_ns`, `t_blown_ns`, `dout_hold_ok` | 3 s (0.2 ns steps) |
-| `wake` | the whole macro with the logic in d_cosim, held in reset, released just after a clock edge, through a full load | `i_pd_ua`, `t_wake_ns` | 7 min 45 s |
-| `boot` | the whole macro with the logic in d_cosim, one full load of pattern `pattern` | `bits_correct`, `i_avg_ma` | 6 min 50 s |
+| `threshold` | one column with its bias generator, timer, word-line drivers, 16 cells and the gate loads of the other 15 columns; a bisection of 7 steps from a 10 to 40 kOhm bracket after a blown read, or in both orders with `orders=2` | `r_flip_kohm`, `offset_pct`, `headroom_mv`, `vcm_eq_mv`, and `history_shift_pct` with `orders=2` | 22 s a mismatch sample, 41 s with `orders=2` |
+| `access` | the same column reading blown, intact, blown, with `dout` preset opposite | `t_intact_ns`, `t_blown_ns`, `dout_hold_ok` | 3 s |
+| `wake` | the whole macro with the logic in d_cosim, held in reset, released just after a clock edge, through a full load | `i_pd_ua`, `t_wake_ns` | 4 min 41 s |
+| `boot` | the whole macro with the logic in d_cosim, one full load of pattern `pattern` | `bits_correct`, `i_avg_ma` | 4 min 39 s (pattern 0) |
 
-The whole CI run of commit 79ecfed took 29 minutes on 8 cores, 198 CPU minutes in all.
-Nearly all of it goes to the 200 threshold runs (five corners of 40 mismatch samples) and
-the 17 whole-macro runs of `boot` and `wake`.
+The whole CI run of commit ce76617 took 24 minutes on 8 cores and 161 CPU minutes in all
+(user and system time of `.ci/run`), within the 200 CPU minutes that let it finish within
+120 minutes on a 2-core machine. Nearly all of it goes to the 210 threshold runs (five
+corners of 40 mismatch samples and five runs of both orders) and the 17 whole-macro runs of
+`boot` and `wake`.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `netlist/` | one hand-written subcircuit a file; `gen_array.py` writes the two array netlists |
-| `benches/` | ngspice decks, the fuse model, the one-column and whole-macro fixtures, the standard-cell interface and the measurement scripts |
+| `benches/` | ngspice decks, the fuse model, the one-column and whole-macro fixtures, the standard-cell interface, the measurement scripts and the crossings configuration |
 | `rtl/` | `skifuse_logic` and its co-simulation wrapper |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | measurement tests, their inputs and the planted fault |
-| `doc/` | the design review table and the notes on design failures |
+| `layout/` | the Magic script that draws the column and the KLayout script that renders it |
+| `signoff/` | the two configurations, the locked limits and the pending list |
+| `tests/` | measurement tests, their inputs and the planted faults |
+| `doc/` | the design review table, the crossings note, the notes on design failures and the layout picture |
