@@ -5,7 +5,7 @@
 .include benches/column_fixture.sp
 
 * dout starts opposite to the first read, so every read makes an edge.
-.ic v(dout)=0 v(xcol.xout.dout_n)={vdd}
+.ic v(dout)=0
 
 .save v(vdda) v(sentinel) v(dout) v(wl0) v(wl1) v(wl2)
 .tran 0.2n 150n

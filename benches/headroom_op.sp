@@ -5,6 +5,12 @@
 .include netlist/difference_mirror.sp
 
 vsup vdda 0 {vdd}
+
+* OPERATING POINT SENTINEL
+* Only a true DC solution charges this 1 ms node, so a transient fallback shows.
+rsentinel vdda sentinel 1meg
+csentinel sentinel 0 1n
+
 iib ib 0 10u
 vpd pd 0 0
 vrd rd 0 {vdd}
@@ -22,6 +28,10 @@ xaccess cell wl 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 
 .control
 op
+if v(sentinel) lt 0.99*v(vdda)
+  echo "headroom: the operating point came from the transient fallback, no figure"
+  quit 1
+end
 echo "vdsat xclamp.xnc $&@m.xclamp.xnc.msky130_fd_pr__nfet_01v8[vdsat]"
 echo "vdsat xclamp.xnr $&@m.xclamp.xnr.msky130_fd_pr__nfet_01v8[vdsat]"
 echo "vdsat xmirror.xp1 $&@m.xmirror.xp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]"

@@ -214,6 +214,8 @@ def read_vdsat(path):
             try:
                 if len(words) != 3:
                     raise ValueError
+                if words[1] in vdsat:
+                    raise MeasureError(f"{path}: {words[1]} twice")
                 vdsat[words[1]] = abs(float(words[2]))
             except ValueError:
                 raise MeasureError(f"{path}: unreadable line: {line.strip()!r}") from None

@@ -280,6 +280,10 @@ def test_vdsat_log_missing_or_garbled_fails(tmp_path):
         rm.read_vdsat(write_vdsat_log(tmp_path, skip=DEVICES[3]))
     with pytest.raises(rm.MeasureError, match="unreadable"):
         rm.read_vdsat(write_vdsat_log(tmp_path, garble=DEVICES[5]))
+    path = write_vdsat_log(tmp_path)
+    path.write_text(path.read_text() + f"vdsat {DEVICES[2]} 0.5\n")
+    with pytest.raises(rm.MeasureError, match="twice"):
+        rm.read_vdsat(path)
 
 
 def test_operating_point_needs_its_corner(tmp_path, monkeypatch):
