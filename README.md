@@ -53,7 +53,7 @@ logic are still schematic.
 ## Results
 
 The figures below come from the clean-clone CI run (`.ci/run`, empty HOME) of commit
-ce76617, taken from that run's `build/signoff/skifuse/spec/table.md` and
+4c9661e, taken from that run's `build/signoff/skifuse/spec/table.md` and
 `build/signoff/skifuse_column/spec/table.md`. The column's read path is the extracted
 layout in every bench; the bias generator, timer, word-line drivers, array and logic are
 schematic. (`signoff` marks these rows "met on the schematic" because those other blocks
@@ -170,17 +170,17 @@ every unmet row and every part that is not built yet.
 
 ## Benches
 
-Times are the wall time of each single-thread ngspice run at tt in the CI run of ce76617,
+Times are the wall time of each single-thread ngspice run at tt in the CI run of 4c9661e,
 read from its run folders, with eight runs at a time on eight cores.
 
 | Bench | Circuit | Prints | Time at tt |
 |---|---|---|---|
-| `threshold` | one column with its bias generator, timer, word-line drivers, 16 cells and the gate loads of the other 15 columns; a bisection of 7 steps from a 10 to 40 kOhm bracket after a blown read, or in both orders with `orders=2` | `r_flip_kohm`, `offset_pct`, `headroom_mv`, `vcm_eq_mv`, and `history_shift_pct` with `orders=2` | 22 s a mismatch sample, 41 s with `orders=2` |
+| `threshold` | one column with its bias generator, timer, word-line drivers, 16 cells and the gate loads of the other 15 columns; a bisection of 7 steps from a 10 to 40 kOhm bracket after a blown read, or in both orders with `orders=2` | `r_flip_kohm`, `offset_pct`, `headroom_mv`, `vcm_eq_mv`, and `history_shift_pct` with `orders=2` | 19 s a mismatch sample, 36 s with `orders=2` |
 | `access` | the same column reading blown, intact, blown, with `dout` preset opposite | `t_intact_ns`, `t_blown_ns`, `dout_hold_ok` | 3 s |
-| `wake` | the whole macro with the logic in d_cosim, held in reset, released just after a clock edge, through a full load | `i_pd_ua`, `t_wake_ns` | 4 min 41 s |
-| `boot` | the whole macro with the logic in d_cosim, one full load of pattern `pattern` | `bits_correct`, `i_avg_ma` | 4 min 39 s (pattern 0) |
+| `wake` | the whole macro with the logic in d_cosim, held in reset, released just after a clock edge, through a full load | `i_pd_ua`, `t_wake_ns` | 4 min 45 s |
+| `boot` | the whole macro with the logic in d_cosim, one full load of pattern `pattern` | `bits_correct`, `i_avg_ma` | 4 min 12 s (pattern 0) |
 
-The whole CI run of commit ce76617 took 24 minutes on 8 cores and 161 CPU minutes in all
+The whole CI run of commit 4c9661e took 21 minutes on 8 cores and 142 CPU minutes in all
 (user and system time of `.ci/run`), within the 200 CPU minutes that let it finish within
 120 minutes on a 2-core machine. Nearly all of it goes to the 210 threshold runs (five
 corners of 40 mismatch samples and five runs of both orders) and the 17 whole-macro runs of
