@@ -2,7 +2,7 @@ CONFIG := signoff/skifuse.toml
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all rtl generated check-generated test boot sim signoff layout layout-plot crossings clean
+.PHONY: all rtl model model-verilator generated check-generated test boot sim signoff layout layout-plot crossings clean
 
 all: rtl
 
@@ -15,6 +15,25 @@ rtl: build/rtl/skifuse_cosim.vvp
 build/rtl/skifuse_cosim.vvp: $(RTL_SOURCES)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $(RTL_SOURCES)
+
+# MODEL
+# The model's threshold with its built-in typical parameters; PARAMETERS= takes a file that
+# the model bench wrote.
+
+MODEL_SOURCES := rtl/skifuse_logic.sv model/skifuse_core_model.sv model/skifuse_model.sv
+MODEL_ARGS := $(if $(PARAMETERS),+skifuse_parameters=$(abspath $(PARAMETERS)))
+
+model: build/model/model_threshold.vvp
+	vvp -n $< $(MODEL_ARGS)
+
+build/model/model_threshold.vvp: $(MODEL_SOURCES) benches/model_threshold.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+model-verilator:
+	verilator --binary --timing -Wno-fatal --top-module model_threshold -Mdir build/model/verilator \
+		$(MODEL_SOURCES) benches/model_threshold.sv
+	build/model/verilator/Vmodel_threshold $(MODEL_ARGS)
 
 # GENERATED NETLISTS
 
