@@ -138,7 +138,7 @@ In the CI run above, DRC found no errors and LVS matched the column's schematic.
 | `ibias` | input | 10 uA sourced into the pin while `busy` is high |
 | `clk` | input | 20 MHz |
 | `rst_n` | input | asynchronous reset, active low; its release requests a load |
-| `load` | input | a rising edge requests a reload; ignored while `busy` |
+| `load` | input | a rising edge requests a reload; ignored where its edge, two flip-flops later, finds `busy` high |
 | `busy` | output | high from the synchronised request, when the analog part wakes, until it sleeps again |
 | `valid` | output | high once all 256 bits are loaded |
 | `trim[255:0]` | output | word w, bit b at `trim[16*w + b]`; a blown fuse reads 1 |
