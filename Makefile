@@ -2,7 +2,7 @@ CONFIG := signoff/skifuse.toml
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all rtl model model-verilator generated check-generated test boot sim signoff layout layout-plot crossings clean
+.PHONY: all rtl model model-verilator generated check-generated test boot sim signoff layout layout-plot plots crossings clean
 
 all: rtl
 
@@ -68,6 +68,21 @@ layout:
 # The committed picture of the column for the README
 layout-plot: layout
 	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/column.gds -rd png=doc/column_layout.png
+
+# DATASHEET PLOTS
+# The access, wake and boot benches at tt, and the thresholds of a whole sign-off run.
+# RUN names that run in the plots' notes, for example RUN="CI run of abc1234".
+
+VALUES ?= build/signoff/skifuse/spec/values.csv
+
+plots: rtl layout
+	@test -n "$(RUN)" || { echo "plots: give RUN, the name of the run that wrote $(VALUES)"; exit 1; }
+	signoff sim $(CONFIG) access --corner tt --samples 0 -j 1 --out build/plots/access
+	signoff sim $(CONFIG) wake --corner tt --samples 0 -j 1 --out build/plots/wake
+	signoff sim $(CONFIG) boot --corner tt --samples 0 --at pattern=2 -j 1 --out build/plots/boot
+	python3 doc/plots.py --values $(VALUES) --access build/plots/access/spec/access/tt \
+		--wake build/plots/wake/spec/wake/tt --boot build/plots/boot/spec/boot/tt_pattern_2.0 \
+		--run-name "$(RUN)" --out doc
 
 # CROSSINGS
 # Once, outside CI: the shortest benches at the crossings of the specification's ranges.

@@ -7,10 +7,12 @@
 * dout starts opposite to the first read, so every read makes an edge.
 .ic v(dout)=0
 
-.save v(vdda) v(sentinel) v(dout) v(wl0) v(wl1) v(wl2)
+.save v(vdda) v(sentinel) v(dout) v(wl0) v(wl1) v(wl2) v(sae) v(xcol.a) v(xcol.b)
 .tran 0.2n 150n
 
 .control
+set wr_singlescale
+set wr_vecnames
 run
 let vh = v(vdda)[0]/2
 
@@ -43,5 +45,6 @@ else
   let held = (hold1 gt 1.8*vh) and (hold2 lt 0.2*vh)
   echo "dout_hold_ok = $&held"
 end
+wrdata access_wave.txt v(wl1) v(xcol.a) v(xcol.b) v(sae) v(dout)
 .endc
 .end

@@ -9,6 +9,8 @@
 .tran 1n 1300n
 
 .control
+set wr_singlescale
+set wr_vecnames
 run
 let vh = v(vdda)[0]/2
 
@@ -38,5 +40,6 @@ end
 meas tran i_load avg i(vsup) from=$&t_pd_fall to=$&t_pd_rise
 let i_avg_ma = abs(i_load)*1e3
 echo "i_avg_ma = $&i_avg_ma"
+wrdata boot_wave.txt v(pd) i(vsup)
 .endc
 .end

@@ -43,5 +43,6 @@ echo "$&t_request" > wake_request.txt
 echo "$&t_last" > wake_reference.txt
 eprvcd trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 valid > wake.vcd
 wrdata wake_bias.txt @m.xcore.xbias.xout0.msky130_fd_pr__nfet_01v8[id]
+wrdata wake_wave.txt v(rst_n) v(rd) @m.xcore.xbias.xout0.msky130_fd_pr__nfet_01v8[id]
 .endc
 .end
