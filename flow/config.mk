@@ -1,0 +1,31 @@
+PROJECT_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
+KIT_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = skifuse_logic
+export DESIGN_NICKNAME = skifuse_logic
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/skifuse_logic.sv
+export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
+
+# CORNERS
+# Of the kit's libraries, slow and cold is the slowest and fast and cold the
+# quickest at this block, so setup and hold are repaired against those two.
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(KIT_LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# FLOORPLAN
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.60
+
+# REPAIR
+export HOLD_SLACK_MARGIN = 0.1
+
+# CLOCK TREE
+# The tree is built on clk alone. Left to itself, CTS also buffers the nets
+# behind the clock gate, which makes rd close late at the word decode, and the
+# hold repair then pads the word select by up to 10 ns at the slow corner.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets clk
+
+export OR_SEED = 17
