@@ -150,8 +150,12 @@ the layout, model and budget plan after the first schematic had landed.
      - A model whose offset is taken at the transistors' flip point agrees with
        them by construction, so the agreement row could not fail.
      - medium
-     - The model's parameters come from block runs away from the flip point.
-     - ``model_threshold``; the model is not built yet and the row is pending.
+     - The model's parameters come from block runs away from the flip point:
+       the reference branch and clamp voltage at the read state, the clamp pair
+       and difference mirror with the bit line forced to the reference current,
+       and the access device alone at that current.
+     - ``model_threshold`` at every corner, and the project row
+       ``model_threshold_range``, which the half-length reference fault fails.
    * - R14
      - A 30 um pitch could not hold one mirror row, and a resistor folded into
        segments gains about 4 % from its extra heads, which LVS does not see.
