@@ -136,6 +136,12 @@ module logic_tb;
     task automatic request_load(input string name, input real phase);
         @(posedge clk);
         #(phase) load = 1'b1;
+        await_busy(name, "request");
+        @(negedge clk) load = 1'b0;
+    endtask
+
+    // Waits for the rise of busy after a request and checks the edge it came on.
+    task automatic await_busy(input string name, input string request);
         request_edge    = edges;
         request_strobes = strobes;
 
@@ -145,12 +151,11 @@ module logic_tb;
         join_any
         disable fork;
 
-        check(name, busy === 1'b1, "busy did not rise within 10 cycles of the request");
+        check(name, busy === 1'b1, $sformatf("busy did not rise within 10 cycles of the %s", request));
         if (busy === 1'b1)
             check(name, edges - request_edge == SYNC_EDGES,
-                  $sformatf("busy rose on rising edge %0d after the request, expected edge %0d",
-                            edges - request_edge, SYNC_EDGES));
-        @(negedge clk) load = 1'b0;
+                  $sformatf("busy rose on rising edge %0d after the %s, expected edge %0d",
+                            edges - request_edge, request, SYNC_EDGES));
     endtask
 
     task automatic finish_load(input string name);
@@ -194,20 +199,7 @@ module logic_tb;
     task automatic release_reset(input string name);
         @(posedge clk);
         #10 rst_n = 1'b1;
-        request_edge    = edges;
-        request_strobes = strobes;
-
-        fork
-            wait (busy === 1'b1);
-            #(10 * PERIOD);
-        join_any
-        disable fork;
-
-        check(name, busy === 1'b1, "no boot load within 10 cycles of the reset release");
-        if (busy === 1'b1)
-            check(name, edges - request_edge == SYNC_EDGES,
-                  $sformatf("boot load began on rising edge %0d after the release, expected edge %0d",
-                            edges - request_edge, SYNC_EDGES));
+        await_busy(name, "reset release");
     endtask
 
     // CASES
