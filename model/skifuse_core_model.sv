@@ -13,7 +13,8 @@ module skifuse_core_model (
 );
 
     // PARAMETERS
-    // Typical corner, from the model bench's block runs; load_parameters replaces them.
+    // Typical corner, as the model bench found them in the CI run of 05fd315 (extracted
+    // column); load_parameters replaces them.
     real v_clamp      = 0.19257;     // V, reference clamp source at I_ref
     real dv_clamp     = 0.0;         // V, cell clamp source less reference clamp source at equal currents
     real r_ref        = 20.087e3;    // ohm, reference resistor

@@ -16,8 +16,12 @@ both sides start each read from the same state.
 
 One column's read path, its five blocks from the bitline clamp to the output latch, is drawn
 in Magic from the kit's device generators (`layout/column.tcl`) and extracted. The benches
-read through that extracted column; the bias generator, timer, word-line drivers, array and
-logic are still schematic.
+read through that extracted column; the bias generator, timer, word-line drivers and array
+are schematic, and the logic runs as RTL in co-simulation. A real-number SystemVerilog
+model of the whole macro (`model/`) takes its parameters from block runs at each corner and
+serves the radio's chip-level simulations. The logic has a self-checking bench around that
+model, a reset test, and a run of the kit's stock OpenROAD flow. `doc/datasheet.md` is the
+macro's datasheet.
 
 ## Block diagram
 
@@ -53,13 +57,13 @@ logic are still schematic.
 ## Results
 
 The figures below come from the clean-clone CI run (`.ci/run`, empty HOME) of commit
-4c9661e, taken from that run's `build/signoff/skifuse/spec/table.md` and
-`build/signoff/skifuse_column/spec/table.md`. The column's read path is the extracted
-layout in every bench; the bias generator, timer, word-line drivers, array and logic are
-schematic. (`signoff` marks these rows "met on the schematic" because those other blocks
-have no layout; its row titles name the extracted column.) The verdicts of that run were
-SIGNOFF OPEN for the macro, with every failing item on the pending list, and SIGNOFF PASS
-for the drawn column.
+05fd315, taken from that run's `build/signoff/skifuse/spec/table.md`,
+`build/signoff/skifuse_column/spec/table.md` and the logs of its command benches. The
+column's read path is the extracted layout in every bench; the bias generator, timer,
+word-line drivers and array are schematic. (`signoff` marks these rows "met on the
+schematic" because those other blocks have no layout; its row titles name the extracted
+column.) The verdicts of that run were SIGNOFF OPEN for the macro, with the two failing rows
+on the pending list, and SIGNOFF PASS for the drawn column.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -73,15 +77,20 @@ for the drawn column.
 | Boot load, patterns 0, 1 and 3 | 256 bits | 256 | tt | met, extracted column |
 | Boot load, patterns 0 and 1 | 256 bits | 256 | every corner | met, extracted column |
 | Boot-load supply current, all intact | at most 6 mA | 1.70 mA | tt | met, extracted column |
+| Model threshold against the transistor threshold | at most 10 % | 2.28 % | sf_hot | met, model and extracted column |
+| Logic bench around the model, failed checks | 0 | 0 | | met, RTL and model |
+| Reset test, unknown output bits | 0 | 0 | RTL and synthesised netlist | met |
+| Route violations after the stock OpenROAD flow | 0 | 0 | | met, flow |
+| Setup slack, 5 % derate, slow / fast library | at least 0 ns | 7.61 / 12.47 ns | | met, flow |
+| Hold slack, 5 % derate, slow / fast library | at least 0 ns | 0.134 / 0.120 ns | | met, flow |
 | DRC and LVS of the drawn column (`skifuse_column`) | no errors, match | none, match | | met, layout |
-| Model threshold against transistors | at most 10 % | not measured | | pending, no model yet |
-| Logic bench, reset test, flow rows | | not measured | | pending, not built yet |
 
 Stretch rows, which gate nothing: the offset sigma misses 2 % (3.92 %), and read access
 misses 8 ns at every corner (8.69 to 13.69 ns). The boot-load current is that of `vdda`;
-the logic's own current is not simulated.
+the logic's current is not simulated, and the flow estimates it at 0.58 mA (1.05 mW at
+1.8 V, see Logic below).
 
-The project's own rows, from the same run and the same threshold runs:
+The project's own rows, from the same run:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -90,6 +99,10 @@ The project's own rows, from the same run and the same threshold runs:
 | `threshold_history`: threshold after a blown and after an intact read, no mismatch | 12 to 32 kOhm | 16.91 kOhm (greatest 24.17) | fs_cold | met |
 | `offset_sigma_kept`: offset sigma at tt held at the 2.40 % of the first schematic | at most 2.40 % | 3.92 % | tt | missed, pending |
 | `dout_hold`: `dout` holds through the equalise edge | 1 | 1 | every corner | met |
+| `model_threshold_range`: threshold of the model | 12 to 32 kOhm | 16.64 kOhm (greatest 23.62) | fs_cold | met, model |
+
+The two missed rows stay in `signoff/pending` after three recorded attempts each
+(`doc/failures/offset_sigma.md`, `doc/failures/extracted_offset.md`).
 
 By corner, over the 40 mismatch samples of the same run (extracted column):
 
@@ -106,6 +119,98 @@ threshold runs' own logs (`offset_pct`, `history_shift_pct`); no row judges them
 bisection step is 1.1 %, so a history shift of 1.1 % is one step. The lowest threshold,
 12.90 kOhm at fs_cold, is 7.5 % above its limit, and fs_cold has the widest spread.
 `doc/crossings.md` gives the benches at four crossings of the specification's ranges.
+
+## Model
+
+`model/skifuse_model.sv` has the macro's pins, with the supplies and `ibias` as `real`. It
+contains `skifuse_logic` itself and `skifuse_core_model`, which reads each column by its
+equations:
+
+    I_cell = (V_clamp + dV_clamp) / (R_fuse + R_access)
+    I_flip = V_clamp / (R_ref + R_access,ref) - (I_error,A - I_error,B) / 2
+
+A cell reads 1 (blown) where I_cell < I_flip, and `dout` changes one access time after the
+word line rises. A read made while the bias settles (200 ns after `pd` falls), with `vdda`
+outside 1.62 to 1.98 V or with `ibias` under 5 uA gives unknown bits. The supply current
+`i_vdda` takes one value in power-down, between reads and while `rd` is high. A testbench
+sets the fuses with `set_fuse` and `set_word`; `doc/datasheet.md` says how to use it.
+
+The `model` bench (`benches/model.py`) finds the parameters at each corner from operating
+points of the extracted column, the bias generator and the array (`benches/model_blocks.sp`),
+none of them at the latch's flip point. The reference branch at the read state gives
+V_clamp and the reference current; the access device of one cell at that current gives
+R_access, and the replica is taken equal to it. With the bit line sinking exactly the
+reference current and A and B held at the equalise level, the clamp pair gives dV_clamp
+and the difference mirror its error currents. The access bench gives the access time.
+The bench then bisects the model's threshold over whole loads in Icarus
+(`benches/model_threshold.sv`), bisects the transistor threshold with the `threshold` deck
+without mismatch, and compares them. The same model compiles in Verilator
+(`make model-verilator`) and gives the same threshold at tt.
+
+Parameters and thresholds from the `model` bench of the CI run of 05fd315:
+
+| Corner | R_ref, kOhm | R_access, ohm | V_clamp, mV | dV_clamp, mV | I_error A / B, nA | Access, ns | Model threshold, kOhm | Transistor threshold, kOhm | Error, % |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 20.087 | 390.8 | 192.57 | 0.000 | 98.15 / 98.15 | 10.28 | 20.09 | 20.33 | -1.19 |
+| ss_cold | 22.048 | 388.9 | 198.86 | 0.000 | -25.04 / -25.05 | 13.69 | 22.05 | 21.69 | +1.64 |
+| ff_hot | 17.832 | 381.9 | 178.77 | -0.000 | 112.65 / 112.62 | 8.82 | 17.83 | 18.04 | -1.18 |
+| sf_hot | 23.624 | 486.2 | 221.29 | -0.000 | 113.41 / 113.37 | 10.67 | 23.62 | 24.17 | -2.28 |
+| fs_cold | 16.642 | 367.6 | 157.49 | 0.000 | -21.45 / -21.46 | 10.58 | 16.64 | 16.91 | -1.58 |
+
+With no mismatch the clamp pair and the two mirror halves match to within 0.1 uV and
+0.04 nA, so the model's threshold is the reference resistor at every corner, and the
+transistors' flip point lies within 2.3 % of it. The model leaves out the bit-line
+settling and the latch's dynamics; the difference was not broken down further. The model's supply currents
+(power-down, between reads, reading) are 2.8 nA, 1.22 mA and 1.24 mA at tt: 16 times the
+column's operating-point current plus the rest of the bench, without switching currents,
+the logic or the `ibias` pin. The wake bench's transient gives 0.23 uA in power-down at tt.
+
+## Logic
+
+`rtl/skifuse_logic.sv` holds the request synchronisers, the sequencer, the latch-based
+clock gate that makes `rd` and the 256-bit shadow register. Three benches check it.
+
+- `logic`: `benches/logic_tb.sv` runs the logic around the model in Icarus with nine named
+  checks: boot after reset, a `load` request, a request during a load (ignored), reset
+  during a load, a distinct word at each address, a pseudo-random pattern with a fixed
+  seed, marginal fuses 2 % on either side of the model's threshold, the `busy`, `valid`
+  and `pd` sequences, and the wake-up from a `load` request swept over the clock phase in
+  1 ns steps (worst 399.5 ns, with the request 0.5 ns after a rising edge). It prints the
+  number of failed checks and lists them.
+- The reset test (`benches/logic_reset_tb.sv`) asserts reset with every input driven and
+  counts output bits that are ever x or z, on the RTL and on the flow's synthesised netlist
+  with the kit's cell models. It runs inside the `logic` bench.
+- `flow`: `flow/run.sh` runs the kit's stock OpenROAD flow on `skifuse_logic` for
+  sky130hd at 20 MHz with the ss_n40C_1v60 and ff_n40C_1v95 libraries, then times the
+  routed design one library at a time with 5 % early and late derates. `rd` is a
+  combinational generated clock on its port, because synthesis merges the gate's AND into
+  the word decode.
+
+Flow figures of the CI run of 05fd315:
+
+| Figure | Value |
+|---|---|
+| Route violations | 0 |
+| Setup slack, slow / fast library | 7.61 / 12.47 ns |
+| Hold slack, slow / fast library | 0.134 / 0.120 ns |
+| Cell area | 15327 um2 |
+| Power at the typical library, 20 MHz, inputs toggling once in ten cycles | 1.05 mW (estimate) |
+
+The constraints add a hold check on every gate where the gated clock meets the word
+select, so the word lines cannot glitch after the clock tree is built
+(`doc/failures/word_line_glitch.md`).
+
+## Planted faults
+
+Each is a patch that `signoff` applies to a copy of the project; all four were caught in
+the CI run of 05fd315.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| The clamp replica's gate on `vssa`, in the schematic and the layout | `tests/faults/replica_gate_grounded.patch` | `access_blown`: no read gives a figure |
+| The reference resistor at half its length, in the schematic and the layout | `tests/faults/reference_half_length.patch` | `model_threshold_range`: 8.44 to 11.97 kOhm |
+| One PMOS mirror finger wired across the common centroid, in the layout script | `tests/faults/mirror_finger_crossed.patch` | LVS of `column` |
+| The shadow register capturing one cycle early, in the RTL | `tests/faults/capture_one_cycle_early.patch` | `logic_bench`: 8 failed checks |
 
 ## Layout
 
@@ -152,7 +257,8 @@ counts the pin current in the power-down current.
 ## Setting up and running
 
 The project needs ngspice 45 with XSPICE and its Icarus bridge (d_cosim, `ivlng`), Icarus
-Verilog, Magic, netgen, KLayout, Python 3 with pytest, the SKY130 kit under `$PDK_ROOT`, and
+Verilog, Magic, netgen, KLayout, OpenROAD with Yosys and OpenROAD-flow-scripts under
+`$FLOW_HOME`, Python 3 with pytest and matplotlib, the SKY130 kit under `$PDK_ROOT`, and
 `signoff`, the project's sign-off command. `.ci/run` installs what the machine does not
 bring and runs everything that CI runs.
 
@@ -161,39 +267,46 @@ make boot    # draws the column, builds the logic and runs one boot load of the 
 make test    # the measurement tests and the check of the generated netlists
 ```
 
-`make sim BENCH=threshold CORNER=ss_cold` runs one bench at one corner without mismatch.
-`signoff run signoff/skifuse.toml` runs every row at every corner, and
-`signoff run signoff/skifuse_column.toml` checks the drawn column (DRC, LVS, extraction and
-its read access). The last line of each is the verdict, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds
-every unmet row and every part that is not built yet.
+`make sim BENCH=threshold CORNER=ss_cold` runs one bench at one corner without mismatch, and
+`make model` runs the model's threshold bench with its typical parameters (`PARAMETERS=`
+takes a file that the `model` bench wrote). `signoff run signoff/skifuse.toml` runs every
+row at every corner, and `signoff run signoff/skifuse_column.toml` checks the drawn column
+(DRC, LVS, extraction and its read access). The last line of each is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`, which holds every unmet row and every part that is not built yet.
+`make plots RUN=...` redraws the datasheet's plots.
 
 ## Benches
 
-Times are the wall time of each single-thread ngspice run at tt in the CI run of 4c9661e,
-read from its run folders, with eight runs at a time on eight cores.
+Times are the wall time of each run at tt in the CI run of 05fd315, read from its run
+folders, with eight runs at a time on eight cores. Every ngspice run is single-thread.
 
 | Bench | Circuit | Prints | Time at tt |
 |---|---|---|---|
-| `threshold` | one column with its bias generator, timer, word-line drivers, 16 cells and the gate loads of the other 15 columns; a bisection of 7 steps from a 10 to 40 kOhm bracket after a blown read, or in both orders with `orders=2` | `r_flip_kohm`, `offset_pct`, `headroom_mv`, `vcm_eq_mv`, and `history_shift_pct` with `orders=2` | 19 s a mismatch sample, 36 s with `orders=2` |
+| `threshold` | one column with its bias generator, timer, word-line drivers, 16 cells and the gate loads of the other 15 columns; a bisection of 7 steps from a 10 to 40 kOhm bracket after a blown read, or in both orders with `orders=2` | `r_flip_kohm`, `offset_pct`, `headroom_mv`, `vcm_eq_mv`, and `history_shift_pct` with `orders=2` | 21 s a mismatch sample, 40 s with `orders=2` |
 | `access` | the same column reading blown, intact, blown, with `dout` preset opposite | `t_intact_ns`, `t_blown_ns`, `dout_hold_ok` | 3 s |
-| `wake` | the whole macro with the logic in d_cosim, held in reset, released just after a clock edge, through a full load | `i_pd_ua`, `t_wake_ns` | 4 min 45 s |
-| `boot` | the whole macro with the logic in d_cosim, one full load of pattern `pattern` | `bits_correct`, `i_avg_ma` | 4 min 12 s (pattern 0) |
+| `wake` | the whole macro with the logic in d_cosim, held in reset, released just after a clock edge, through a full load | `i_pd_ua`, `t_wake_ns` | 5 min 42 s |
+| `boot` | the whole macro with the logic in d_cosim, one full load of pattern `pattern` | `bits_correct`, `i_avg_ma` | 4 min 55 s (pattern 0) |
+| `model` | command: operating points of the column, bias and array, the access deck, the model in Icarus and the threshold deck without mismatch | the parameters, `threshold_kohm`, `transistor_threshold_kohm`, `threshold_error_pct` | 22 s |
+| `logic` | command: the logic bench and the reset test in Icarus, after the flow's synthesis | `failures`, `reset_unknown_outputs` | 7 s |
+| `flow` | command: the stock OpenROAD flow and one timing run for each library | `route_violations`, setup and hold slack at each library, `logic_area_um2`, `logic_power_mw` | 2 min 55 s |
 
-The whole CI run of commit 4c9661e took 21 minutes on 8 cores and 142 CPU minutes in all
+The whole CI run of commit 05fd315 took 23 minutes on 8 cores and 159.5 CPU minutes in all
 (user and system time of `.ci/run`), within the 200 CPU minutes that let it finish within
-120 minutes on a 2-core machine. Nearly all of it goes to the 210 threshold runs (five
-corners of 40 mismatch samples and five runs of both orders) and the 17 whole-macro runs of
-`boot` and `wake`.
+120 minutes on a 2-core machine. Most of it goes to the 210 threshold runs (five corners of
+40 mismatch samples and five runs of both orders) and the 17 whole-macro runs of `boot`
+and `wake`.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `netlist/` | one hand-written subcircuit a file; `gen_array.py` writes the two array netlists |
-| `benches/` | ngspice decks, the fuse model, the one-column and whole-macro fixtures, the standard-cell interface, the measurement scripts and the crossings configuration |
+| `benches/` | ngspice decks, the fuse model, the one-column and whole-macro fixtures, the standard-cell interface, the measurement scripts, the model's bench and the logic's testbenches, and the crossings configuration |
 | `rtl/` | `skifuse_logic` and its co-simulation wrapper |
+| `model/` | the real-number model of the macro and of its core |
+| `flow/` | the OpenROAD flow's configuration, constraints, script and report reader |
 | `layout/` | the Magic script that draws the column and the KLayout script that renders it |
 | `signoff/` | the two configurations, the locked limits and the pending list |
 | `tests/` | measurement tests, their inputs and the planted faults |
-| `doc/` | the design review table, the crossings note, the notes on design failures and the layout picture |
+| `doc/` | the datasheet, its plots and their generator, the design review table, the crossings note, the notes on design failures and the layout picture |

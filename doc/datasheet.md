@@ -1,0 +1,183 @@
+# Skifuse: 256-bit poly-fuse OTP reader for SKY130
+
+Skifuse is a hard macro that holds the trim codes of a low-power radio in a 16-word by
+16-bit poly-fuse array. After reset or a `load` request it wakes its analog read paths,
+reads the 16 words in 16 clock cycles into a 256-bit shadow register, raises `valid` and
+powers the analog part down again. It runs from one 1.62 to 1.98 V supply over -40 to
+85 C, with a 10 uA bias current and a 20 MHz clock from the radio.
+
+Each column compares its fuse current with the current of a 20 kOhm res_high_po reference
+branch clamped at the same 0.2 V, so the untrimmed read threshold is the reference resistor
+itself. The difference currents drive the two nodes of a clocked latch, after the current
+comparator of Kaya and Zeki (A High-Speed CMOS Current Comparator Suitable for Algorithmic
+Analog-to-Digital Converters, section 2).
+
+Every figure below comes from the clean-clone CI run of commit 05fd315 (`.ci/run`), except
+the waveform plots, which are single runs of the same decks at tt (`make plots`). Figures
+marked *extracted* were simulated with the drawn column's extraction (devices and wire
+capacitance) and the rest of the macro as schematic, *layout* ones were measured on the
+drawn column, *model* ones come from the real-number model, and *flow* ones from the
+OpenROAD flow's reports, which are estimates.
+
+## Block diagram
+
+```
+       clk rst_n load                      busy valid trim[255:0]
+            |                                   ^
+   +--------v-----------------------------------+-------+
+   | skifuse_logic: synchronisers, sequencer,           |
+   | clock gate, shadow register (sky130_fd_sc_hd)      |
+   +---+--------+-------------------------------^-------+
+       | pd rd  | wl_n[16:0]                    | dout[15:0]
+ ibias v        v                               |
+ -->[bias_generator] [wordline_driver x17]      |
+       |  [sense_timer]   |                     |
+   +---v-------v----------v---------------------+---+
+   | 16 columns: bias_mirror, bitline_clamp,         |
+   | difference_mirror, sense_latch, output_latch    |
+   +---------------------+---------------------------+
+                         | bl[15:0], rl[15:0]
+   +---------------------v---------------------------+
+   | fuse array: 16 x 16 cells, nfet_01v8 and fuse   |
+   +-------------------------------------------------+
+```
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| `vdda`, `vssa` | supply | read paths, bias, timer, word-line drivers and array, 1.62 to 1.98 V |
+| `vccd`, `vssd` | supply | logic, at the voltage of `vdda` |
+| `ibias` | input | 10 uA sourced into the pin while `busy` is high; held at `vssa` in power-down |
+| `clk` | input | 20 MHz |
+| `rst_n` | input | asynchronous reset, active low; its release requests a load |
+| `load` | input | a rising edge requests a reload; ignored where its edge, two flip-flops later, finds `busy` high |
+| `busy` | output | high from the synchronised request until the analog part sleeps again |
+| `valid` | output | high once all 256 bits are loaded, low from the next request |
+| `trim[255:0]` | output | word w, bit b at `trim[16*w + b]`; a blown fuse reads 1 |
+
+The radio must stop the `ibias` current while `busy` is low, and must have it at its value
+within the 200 ns bias wait that follows the rise of `busy`.
+
+## Modes
+
+| Mode | `busy` | `valid` | `pd` (inner) | Supply current |
+|---|---|---|---|---|
+| Reset | 0 | 0 | 1 | power-down |
+| Power-down, words held | 0 | 1 | 1 | power-down |
+| Bias wait, 4 cycles | 1 | 0 | 0 | awake |
+| Load, 16 cycles | 1 | 0 | 0 | reading |
+
+A load always reads all 16 words. `trim` keeps its old words until each is overwritten, and
+reset clears it.
+
+## Timing of a load
+
+Clock edges are counted from edge 0, at which `busy` rises. The request takes two or three
+edges to get there through its synchroniser.
+
+| Edge | Event |
+|---|---|
+| 0 | `busy` rises, `pd` falls, the bias starts |
+| 4 + k | `rd` and the word lines of word k rise for the high half of the cycle (k = 0 to 15) |
+| 5 + k | word k is captured in `trim` |
+| 20 | `pd` rises, `busy` falls and `valid` rises |
+
+```
+clk     _|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_ ... _|‾|_|‾|_|‾|_
+edge     0   1   2   3   4   5   6         19  20
+busy    _|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾|_____
+pd      ‾|___________________________ ... _______|‾‾‾‾‾
+rd      _________________|‾|_|‾|_|‾|_ ... _|‾|_________
+word            bias wait  w0  w1  w2       w15
+trim                         w0  w1  w2 ...      w15
+valid   _____________________________ ... _______|‾‾‾‾‾
+```
+
+Inside each read, `eq` releases the latch and `sae` strobes it, both timed by the
+`sense_timer` from the rise of `rd`, and the output latch holds `dout` once `sae` falls.
+
+## Electrical characteristics
+
+Over the five corners of the sign-off (typical; ss at 1.62 V and -40 C; ff at 1.98 V and
+85 C; sf at 1.62 V and 85 C; fs at 1.62 V and -40 C; poly resistors and capacitors at
+their matching extremes) and, where stated, 40 mismatch samples at each.
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source |
+|---|---|---|---|---|---|---|---|
+| Read threshold | every corner and mismatch sample | 12.90 | 20.49 | 26.94 | 12 to 32 | kOhm | extracted |
+| Read threshold, no mismatch | every corner, after a blown and after an intact read | 16.91 | 20.33 | 24.17 | 12 to 32 | kOhm | extracted |
+| Threshold offset, sigma | 40 samples at tt | | 3.92 | | at most 5 | % of I_ref | extracted |
+| Threshold offset, sigma | 40 samples at each other corner | 3.53 | | 5.87 | | % of I_ref | extracted |
+| Threshold offset, mean of 40 samples | each corner | -1.66 | -1.08 | +0.82 | | % of I_ref | extracted |
+| Read access, intact fuse | word line to `dout` | 8.69 | 10.19 | 13.66 | at most 20 | ns | extracted |
+| Read access, blown fuse | word line to `dout` | 8.82 | 10.28 | 13.69 | at most 20 | ns | extracted |
+| Wake-up | release of `rst_n` to word 0 in `trim` | 399.1 | 399.1 | 399.1 | at most 500 | ns | extracted |
+| Power-down current | `vdda` and the `ibias` pin | 0.18 | 0.23 | 0.60 | at most 1 | uA | extracted |
+| Boot-load current | `vdda`, all fuses intact, tt | | 1.70 | | at most 6 | mA | extracted |
+| Logic current during a load | typical library, 20 MHz | | 0.58 | | | mA | flow, estimate |
+| Column area | 40.00 x 105.16 um | | 4206.4 | | | um2 | layout |
+| Logic cell area | sky130_fd_sc_hd | | 15327 | | | um2 | flow |
+| Model threshold against transistors | each corner, magnitude | 1.18 | 1.19 | 2.28 | at most 10 | % | model |
+
+Typical is the tt corner (the mean of its 40 samples for the threshold). The wake-up time is
+set by the logic's clock cycles, so it is the same at every corner. The offset sigmas and
+means at single corners come from the threshold runs' logs. The logic's current is the
+flow's power estimate (1.05 mW at 1.8 V, inputs toggling once in ten cycles); the logic is
+not simulated in ngspice. Only one column's read path is drawn, and the extraction holds
+devices and wire capacitance, not wire resistance.
+
+## Using the model
+
+`model/skifuse_model.sv` is a real-number SystemVerilog model of the macro for chip-level
+simulation. It has the macro's pins (supplies and `ibias` as `real`), contains the
+sequencer RTL `skifuse_logic` itself, and models the core by its equations. For every
+column, a read compares
+
+    I_cell = (V_clamp + dV_clamp) / (R_fuse + R_access)
+
+with the flip current
+
+    I_flip = V_clamp / (R_ref + R_access,ref) - (I_error,A - I_error,B) / 2
+
+and `dout` is 1 (blown) where I_cell < I_flip, one access time after the word line rises.
+A read that is not defined (the bias within 200 ns of `pd` falling, `vdda` outside 1.62 to
+1.98 V, `ibias` under 5 uA, or a word line moving before the strobe) gives unknown bits,
+which reach `trim`. The supply current `i_vdda` takes one value for each mode.
+
+The testbench sets the fuses with `dut.set_fuse(word, column, ohms)` or
+`dut.set_word(word, bits, blown_ohms, intact_ohms)`; every fuse starts intact at 2 kOhm.
+The built-in parameters are those of the typical corner; the model bench writes a
+parameter file for each corner (`model_parameters.txt` in its run folder), which
+`+skifuse_parameters=FILE` loads. The model compiles in Icarus Verilog (`iverilog -g2012`)
+and in Verilator (`--binary --timing`), and both give the same threshold.
+
+Thresholds of the model with the parameters of each corner, against the transistors
+without mismatch, from the `model` bench:
+
+| Corner | Model, kOhm | Transistors, kOhm | Error, % |
+|---|---|---|---|
+| tt | 20.09 | 20.33 | -1.19 |
+| ss_cold | 22.05 | 21.69 | +1.64 |
+| ff_hot | 17.83 | 18.04 | -1.18 |
+| sf_hot | 23.62 | 24.17 | -2.28 |
+| fs_cold | 16.64 | 16.91 | -1.58 |
+
+The model has no mismatch. The offset sigma above, 3.92 % of the reference current at tt,
+moves a single cell's threshold by about the same share.
+
+## Plots
+
+![Read threshold over corners and mismatch samples](threshold.png)
+
+![One read at tt](read_waveform.png)
+
+![Wake-up at tt](wake.png)
+
+![Supply current during a load at tt](load_current.png)
+
+![Drawn column](column_layout.png)
+
+The first four are drawn by `make plots RUN=...` (generator `doc/plots.py`) from the
+access, wake and boot benches at tt and the threshold values of the named run; the layout
+by `make layout-plot`.
