@@ -16,6 +16,26 @@ LIMITS = ROOT / "signoff" / "skifuse.limits.toml"
 PLOTS = ("threshold.png", "read_waveform.png", "wake.png", "load_current.png")
 
 
+def write_wake_vcd(path):
+    """Word 0 (0xAAAA) in trim from 800 ns and valid from 1500 ns, in eprvcd's form."""
+    codes = [chr(33 + bit) for bit in range(17)]
+    names = [f"trim{bit}" for bit in range(16)] + ["valid"]
+    lines = ["$timescale 1 ps $end"] + [f"$var wire 1 {code} {name} $end" for code, name in zip(codes, names)]
+    lines += ["$enddefinitions $end", "$dumpvars"] + [f"0{code}" for code in codes] + ["$end", "#800000"]
+    lines += [f"1{codes[bit]}" for bit in range(16) if (0xAAAA >> bit) & 1]
+    lines += ["#1500000", f"1{codes[16]}"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# The wake run's VCD is written at test time, so no waveform file is committed.
+@pytest.fixture
+def wake_run(tmp_path):
+    folder = tmp_path / "wake"
+    shutil.copytree(CASES / "wake", folder)
+    write_wake_vcd(folder / "wake.vcd")
+    return folder
+
+
 def arguments(out, **changes):
     options = {"values": CASES / "values.csv", "access": CASES / "access", "wake": CASES / "wake",
                "boot": CASES / "boot", "run-name": "test run", "out": out}
@@ -81,15 +101,14 @@ def test_access_window():
     assert list(waves["time"]) == pytest.approx([55e-9, 60e-9, 65e-9, 80e-9])
 
 
-def test_wake_capture_of_word0():
-    corner, waves, request, capture = plots.read_wake(CASES / "wake")
+def test_wake_capture_of_word0(wake_run):
+    corner, waves, request, capture = plots.read_wake(wake_run)
     assert (request, capture) == pytest.approx((400.25e-9, 800e-9))
     assert waves["time"][0] >= request - 0.1 * (capture - request)
 
 
 def test_wake_without_vcd(tmp_path):
     shutil.copytree(CASES / "wake", tmp_path / "wake")
-    (tmp_path / "wake" / "wake.vcd").unlink()
     with pytest.raises(PlotError, match=r"^\S*wake/wake.vcd: no such file$"):
         plots.read_wake(tmp_path / "wake")
 
@@ -117,8 +136,8 @@ def test_boot_of_another_pattern(tmp_path):
 
 # COMMAND LINE
 
-def test_four_plots_of_the_datasheet_size(tmp_path):
-    assert plots.main(arguments(tmp_path)) == 0
+def test_four_plots_of_the_datasheet_size(tmp_path, wake_run):
+    assert plots.main(arguments(tmp_path, wake=wake_run)) == 0
     for name in PLOTS:
         assert matplotlib.image.imread(tmp_path / name).shape[:2] == (450, 800)
 
