@@ -75,6 +75,10 @@ module logic_reset_tb;
         repeat (RUN_CYCLES) @(posedge clk);
         sampling = 1'b0;
 
+        // A logic that never loads leaves its outputs at their reset values, which
+        // would pass without showing anything.
+        if (loads == 0) $fatal(1, "reset test: no load began after the release of reset");
+
         count = 0;
         for (int k = 0; k < WIDTH; k++) count += unknown[k];
         $display("Unknown output bits after reset: %0d of %0d, in %0d loads", count, WIDTH, loads);
