@@ -15,7 +15,7 @@ section 2). The reference branch is a replica of a cell path with its own word l
 both sides start each read from the same state.
 
 One column's read path, its five blocks from the bitline clamp to the output latch, is drawn
-in Magic from the kit's device generators (`layout/column.tcl`) and extracted. The benches
+in Magic from the kit's device generators (one script a block under `layout/`) and extracted. The benches
 read through that extracted column; the bias generator, timer, word-line drivers and array
 are schematic, and the logic runs as RTL in co-simulation. A real-number SystemVerilog
 model of the whole macro (`model/`) takes its parameters from block runs at each corner and
@@ -214,7 +214,9 @@ the CI run of 05fd315.
 
 ## Layout
 
-`make layout` runs `layout/column.tcl` in Magic and writes `build/layout/column.gds`. The
+`make layout` runs `layout/column.tcl` in Magic, which sources the shared helpers
+(`layout/helpers.tcl`) and one script for each block, stacks the blocks and writes
+`build/layout/column.gds`. The
 column is 40.00 x 105.16 um, 4206.4 um2 (`column.area_um2` of the `skifuse_column` run
 above), with the five blocks stacked from the array side up:
 
@@ -306,7 +308,7 @@ and `wake`.
 | `rtl/` | `skifuse_logic` and its co-simulation wrapper |
 | `model/` | the real-number model of the macro and of its core |
 | `flow/` | the OpenROAD flow's configuration, constraints, script and report reader |
-| `layout/` | the Magic script that draws the column and the KLayout script that renders it |
+| `layout/` | one Magic script a drawn block, the shared helpers, the column's assembly (`column.tcl`) and the KLayout script that renders it |
 | `signoff/` | the two configurations, the locked limits and the pending list |
 | `tests/` | measurement tests, their inputs and the planted faults |
 | `doc/` | the datasheet, its plots and their generator, the design review table, the crossings note, the notes on design failures and the layout picture |
