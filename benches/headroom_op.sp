@@ -20,7 +20,7 @@ vb b 0 {v_b}
 
 xbias vdda 0 pd pd_n ib rd bl rl dc dr vclamp vcasp vcm bias_mirror
 xclamp 0 vclamp wl bl rl dc dr 0 bitline_clamp
-xmirror vdda 0 pd_n rd vcasp dc dr a b sc1 sc2 sr1 sr2 difference_mirror
+xmirror vdda 0 pd_n rd vcasp dc dr a b sc1 sc2 sr1 sr2 sc3 sr3 nc nr difference_mirror
 
 * CELL UNDER TEST
 rfuse bl cell {r_flip}
@@ -38,11 +38,17 @@ echo "vdsat xmirror.xp1 $&@m.xmirror.xp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]"
 echo "vdsat xmirror.xp1c $&@m.xmirror.xp1c.msky130_fd_pr__pfet_01v8_lvt[vdsat]"
 echo "vdsat xmirror.xp2 $&@m.xmirror.xp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]"
 echo "vdsat xmirror.xp2c $&@m.xmirror.xp2c.msky130_fd_pr__pfet_01v8_lvt[vdsat]"
+echo "vdsat xmirror.xp3 $&@m.xmirror.xp3.msky130_fd_pr__pfet_01v8_lvt[vdsat]"
+echo "vdsat xmirror.xp3c $&@m.xmirror.xp3c.msky130_fd_pr__pfet_01v8_lvt[vdsat]"
 echo "vdsat xmirror.xp4 $&@m.xmirror.xp4.msky130_fd_pr__pfet_01v8_lvt[vdsat]"
 echo "vdsat xmirror.xp4c $&@m.xmirror.xp4c.msky130_fd_pr__pfet_01v8_lvt[vdsat]"
 echo "vdsat xmirror.xp5 $&@m.xmirror.xp5.msky130_fd_pr__pfet_01v8_lvt[vdsat]"
 echo "vdsat xmirror.xp5c $&@m.xmirror.xp5c.msky130_fd_pr__pfet_01v8_lvt[vdsat]"
+echo "vdsat xmirror.xp6 $&@m.xmirror.xp6.msky130_fd_pr__pfet_01v8_lvt[vdsat]"
+echo "vdsat xmirror.xp6c $&@m.xmirror.xp6c.msky130_fd_pr__pfet_01v8_lvt[vdsat]"
+echo "vdsat xmirror.xn3 $&@m.xmirror.xn3.msky130_fd_pr__nfet_01v8[vdsat]"
 echo "vdsat xmirror.xn4 $&@m.xmirror.xn4.msky130_fd_pr__nfet_01v8[vdsat]"
+echo "vdsat xmirror.xn6 $&@m.xmirror.xn6.msky130_fd_pr__nfet_01v8[vdsat]"
 echo "vdsat xmirror.xn7 $&@m.xmirror.xn7.msky130_fd_pr__nfet_01v8[vdsat]"
 .endc
 .end

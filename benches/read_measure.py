@@ -16,11 +16,17 @@ HEADROOM_DEVICES = {
     "xmirror.xp1c": ("v(xcol.sc1)", "v(xcol.dc)"),
     "xmirror.xp2": ("v(vdda)", "v(xcol.sc2)"),
     "xmirror.xp2c": ("v(xcol.sc2)", "v(xcol.a)"),
+    "xmirror.xp3": ("v(vdda)", "v(xcol.sc3)"),
+    "xmirror.xp3c": ("v(xcol.sc3)", "v(xcol.nc)"),
     "xmirror.xp4": ("v(vdda)", "v(xcol.sr1)"),
     "xmirror.xp4c": ("v(xcol.sr1)", "v(xcol.dr)"),
     "xmirror.xp5": ("v(vdda)", "v(xcol.sr2)"),
     "xmirror.xp5c": ("v(xcol.sr2)", "v(xcol.b)"),
+    "xmirror.xp6": ("v(vdda)", "v(xcol.sr3)"),
+    "xmirror.xp6c": ("v(xcol.sr3)", "v(xcol.nr)"),
+    "xmirror.xn3": ("v(xcol.nc)", None),
     "xmirror.xn4": ("v(xcol.b)", None),
+    "xmirror.xn6": ("v(xcol.nr)", None),
     "xmirror.xn7": ("v(xcol.a)", None),
 }
 RESCAP = {"low": "low", "high": "high", "typ": "typical", "": "typical"}

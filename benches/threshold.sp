@@ -12,6 +12,7 @@
 * Only ports and nets that the column's layout labels, so the extracted column reads alike.
 .save v(vdda) v(sentinel) v(dout) v(sae) v(equalise) v(bl) v(rl) i(vref_source) @r.xcells.xf2.rbody[i]
 .save v(xcol.a) v(xcol.b) v(xcol.dc) v(xcol.dr) v(xcol.sc1) v(xcol.sc2) v(xcol.sr1) v(xcol.sr2)
+.save v(xcol.sc3) v(xcol.sr3) v(xcol.nc) v(xcol.nr)
 
 .control
 set wr_singlescale
@@ -55,7 +56,7 @@ foreach order 1 2
       let tend = time[length(time)-1]
       echo "step $order $&k $&rr $curplot $&tend $&dq $&vq" >> threshold_steps.txt
       if ($order = 1) and (k = 8)
-        wrdata threshold_final.txt v(vdda) v(sae) v(equalise) v(bl) v(rl) i(vref_source) @r.xcells.xf2.rbody[i] v(xcol.a) v(xcol.b) v(xcol.dc) v(xcol.dr) v(xcol.sc1) v(xcol.sc2) v(xcol.sr1) v(xcol.sr2)
+        wrdata threshold_final.txt v(vdda) v(sae) v(equalise) v(bl) v(rl) i(vref_source) @r.xcells.xf2.rbody[i] v(xcol.a) v(xcol.b) v(xcol.dc) v(xcol.dr) v(xcol.sc1) v(xcol.sc2) v(xcol.sr1) v(xcol.sr2) v(xcol.sc3) v(xcol.sr3) v(xcol.nc) v(xcol.nr)
         echo "final $curplot" >> threshold_steps.txt
       end
       if k > 1

@@ -454,4 +454,17 @@ proc draw_difference_mirror {} {
     foreach {net track_number} {sc1 10 sc2 11 sr1 12 sr2 13} {
         column_pad $net $track_number [dict get $track m1 $net]
     }
+
+    # The diode legs' nets, for the headroom probes. Each pad sits on a row line of its net,
+    # and its twin's pad on the image of that line through the array's centre, 0.2 west of
+    # the image because the tracks repeat about x 19.9. The nc and nr pads lie just past the
+    # ends of their lines, beyond the side lines, where no other net runs.
+    foreach {net track_number row} {nc 1 ct nr 24 cb} {
+        set y [dict get $track $row $net]
+        column_wire metal2 0.32 [dict get $side $net] $y [expr {2.4 + 1.4 * $track_number}] $y
+        column_pad $net $track_number $y
+    }
+    foreach {net track_number row} {sc3 4 m1 sr3 21 m2} {
+        column_pad $net $track_number [dict get $track $row $net]
+    }
 }

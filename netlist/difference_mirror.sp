@@ -1,4 +1,4 @@
-.subckt difference_mirror vdda vssa pd_n rd vcasp dc dr a b sc1 sc2 sr1 sr2
+.subckt difference_mirror vdda vssa pd_n rd vcasp dc dr a b sc1 sc2 sr1 sr2 sc3 sr3 nc nr
 
 * READ POLARITY
 XPI rd_n rd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum

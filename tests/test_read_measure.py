@@ -9,25 +9,35 @@ import read_measure as rm  # noqa: E402
 
 DEVICES = list(rm.HEADROOM_DEVICES)
 NETS = ["v(bl)", "v(rl)", "v(xcol.dc)", "v(xcol.dr)", "v(xcol.sc1)", "v(xcol.sc2)", "v(xcol.sr1)",
-        "v(xcol.sr2)", "v(xcol.a)", "v(xcol.b)"]
+        "v(xcol.sr2)", "v(xcol.a)", "v(xcol.b)", "v(xcol.sc3)", "v(xcol.sr3)", "v(xcol.nc)", "v(xcol.nr)"]
+# The diode legs of the difference mirror, each with the nets above and below it, written out
+# here so that the measure's own table is checked against them.
+DIODE_LEGS = {"xmirror.xp3": ("v(vdda)", "v(xcol.sc3)"), "xmirror.xp3c": ("v(xcol.sc3)", "v(xcol.nc)"),
+              "xmirror.xp6": ("v(vdda)", "v(xcol.sr3)"), "xmirror.xp6c": ("v(xcol.sr3)", "v(xcol.nr)"),
+              "xmirror.xn3": ("v(xcol.nc)", None), "xmirror.xn6": ("v(xcol.nr)", None)}
 VDSAT = 0.3
 
 
 def levels(margins):
     """Net voltages that give each device |Vds| = VDSAT + its margin: the clamps and PMOS stack
-    from the rails, A and B from the NMOS sinks."""
+    from the rails, A and B from the NMOS sinks and the diode nodes from the NMOS diodes. The
+    cascodes above A, B and the diode nodes take what is left."""
     m = margins
     vdd = 1.8
     sc1 = vdd - (VDSAT + m["xmirror.xp1"])
     sr1 = vdd - (VDSAT + m["xmirror.xp4"])
     sc2 = vdd - (VDSAT + m["xmirror.xp2"])
     sr2 = vdd - (VDSAT + m["xmirror.xp5"])
+    sc3 = vdd - (VDSAT + m["xmirror.xp3"])
+    sr3 = vdd - (VDSAT + m["xmirror.xp6"])
     dc = sc1 - (VDSAT + m["xmirror.xp1c"])
     dr = sr1 - (VDSAT + m["xmirror.xp4c"])
     return {"v(bl)": dc - (VDSAT + m["xclamp.xnc"]), "v(rl)": dr - (VDSAT + m["xclamp.xnr"]),
             "v(xcol.dc)": dc, "v(xcol.dr)": dr, "v(xcol.sc1)": sc1, "v(xcol.sc2)": sc2,
             "v(xcol.sr1)": sr1, "v(xcol.sr2)": sr2,
-            "v(xcol.a)": VDSAT + m["xmirror.xn7"], "v(xcol.b)": VDSAT + m["xmirror.xn4"]}
+            "v(xcol.a)": VDSAT + m["xmirror.xn7"], "v(xcol.b)": VDSAT + m["xmirror.xn4"],
+            "v(xcol.sc3)": sc3, "v(xcol.sr3)": sr3,
+            "v(xcol.nc)": VDSAT + m["xmirror.xn3"], "v(xcol.nr)": VDSAT + m["xmirror.xn6"]}
 
 
 def fixed_vdsat(folder, r_flip, v_a, v_b):
@@ -189,6 +199,7 @@ def test_short_run_fails(tmp_path):
     ("threshold_steps.txt", "step 1 4 ", "step 1 4 x", "unreadable"),  # a garbled line
     ("threshold_final.txt", "v(sae)", "v(sax)", "no vector"),  # a vector missing
     ("threshold_steps.txt", "orders 2", "orders 1", "more than 1"),  # steps beyond the order count
+    ("threshold_final.txt", "v(xcol.nr)", "v(xcol.nx)", "no vector"),  # a diode node missing
 ])
 def test_edited_run_fails(tmp_path, name, old, new, match):
     write_steps(tmp_path, 23.7e3, 19.2e3)
@@ -223,6 +234,27 @@ def test_headroom_uses_each_device_own_vdsat(tmp_path, device):
     def one_high(folder, r_flip, v_a, v_b):
         values = {name: VDSAT for name in DEVICES}
         values[device] = VDSAT + 0.25
+        return values
+
+    got = figures(rm.threshold(str(tmp_path), vdsat=one_high))
+    assert got["headroom_mv"][0] == pytest.approx(-50.0, abs=0.01)
+
+
+@pytest.mark.parametrize("device", list(DIODE_LEGS))
+def test_headroom_covers_the_diode_legs(tmp_path, device):
+    """Each diode-leg device, given a Vdsat 50 mV above its Vds from the nets it sits between,
+    sets the headroom."""
+    assert rm.HEADROOM_DEVICES[device] == DIODE_LEGS[device]
+    margins = {name: 0.2 for name in DEVICES}
+    write_steps(tmp_path, 23.7e3, 19.2e3)
+    write_final(tmp_path, margins=margins)
+    nets = dict(levels(margins), **{"v(vdda)": 1.8})
+    high, low = DIODE_LEGS[device]
+    vds = nets[high] - (nets[low] if low else 0.0)
+
+    def one_high(folder, r_flip, v_a, v_b):
+        values = {name: VDSAT for name in DEVICES}
+        values[device] = vds + 0.05
         return values
 
     got = figures(rm.threshold(str(tmp_path), vdsat=one_high))
@@ -304,6 +336,8 @@ def test_operating_point_runs_the_schematic(tmp_path, monkeypatch):
     # the long mirror devices run at a higher overdrive than their wide cascodes
     assert values["xmirror.xp1"] > values["xmirror.xp1c"]
     assert values["xmirror.xp4"] > values["xmirror.xp4c"]
+    assert values["xmirror.xp3"] > values["xmirror.xp3c"]
+    assert values["xmirror.xp6"] > values["xmirror.xp6c"]
 
 
 def test_one_order_prints_one_flip_point(tmp_path):
