@@ -2,7 +2,7 @@ CONFIG := signoff/skifuse.toml
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all rtl model model-verilator generated check-generated test boot sim signoff layout layout-plot plots crossings clean
+.PHONY: all rtl model model-verilator generated check-generated test boot sim signoff layout layout-plot plots crossings budget budget-report budget-samples clean
 
 all: rtl
 
@@ -87,10 +87,41 @@ plots: rtl layout
 # CROSSINGS
 # Once, outside CI: the shortest benches at the crossings of the specification's ranges.
 
-CROSSINGS := ss_cold_typ,ff_hot_low_vdd,ff_hot_rc_high,ss_cold_rc_low
+CROSSINGS := ss_cold_typ,ff_hot_low_vdd,ff_hot_rc_high,ss_cold_rc_low,fs_hot_low_vdd
 
 crossings: rtl layout
 	signoff sim benches/crossings.toml access threshold wake --corner $(CROSSINGS) --samples 0 --out build/crossings
+	signoff sim benches/crossings.toml threshold --corner fs_hot_low_vdd,ff_hot_low_vdd --samples 10 --out build/crossings_samples
+
+# OFFSET BUDGET
+# Each matched group's share of the threshold's offset, at tt and fs_cold, on the schematic
+# and on the extracted column, about 6 CPU minutes. The note compares the sum with the sigma
+# of 40 mismatch samples from `make budget-samples` (15 minutes a corner on 2 cores), where
+# those runs exist.
+
+BUDGET_CORNERS := tt fs_cold
+BUDGET_OUT ?= build/budget
+SAMPLES ?= $(BUDGET_OUT)/samples
+COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null)$(shell git status --porcelain --untracked-files=no 2>/dev/null | grep -q . && echo ' with local changes')
+
+budget: layout
+	for corner in $(BUDGET_CORNERS); do \
+		signoff sim benches/budget.toml budget --corner $$corner --schematic -j 1 --out $(BUDGET_OUT)/schematic_$$corner || exit 1; \
+		signoff sim benches/budget.toml budget --corner $$corner -j 1 --out $(BUDGET_OUT)/extracted_$$corner || exit 1; \
+	done
+	$(MAKE) budget-report
+
+budget-report:
+	python3 benches/offset_budget.py report \
+		$(foreach corner,$(BUDGET_CORNERS),--schematic $(corner)=$(BUDGET_OUT)/schematic_$(corner)/spec/budget/$(corner)/budget.csv) \
+		$(foreach corner,$(BUDGET_CORNERS),--extracted $(corner)=$(BUDGET_OUT)/extracted_$(corner)/spec/budget/$(corner)/budget.csv) \
+		$(foreach corner,$(BUDGET_CORNERS),$(if $(wildcard $(SAMPLES)_$(corner)/spec/threshold),--samples $(corner)=$(SAMPLES)_$(corner)/spec/threshold)) \
+		--source "the budget runs in $(BUDGET_OUT) at commit $(COMMIT)" --out doc/offset_budget.md
+
+budget-samples:
+	for corner in $(BUDGET_CORNERS); do \
+		signoff sim $(CONFIG) threshold --corner $$corner --samples 40 --schematic -j 2 --out $(SAMPLES)_$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build
