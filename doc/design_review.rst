@@ -5,8 +5,9 @@ The architecture was reviewed before any circuit was drawn, by working concrete
 cases through it at the worst corner with real loads. Each row below is a case
 that failed on the architecture as first written, the fix that the circuit now
 carries, and the test or run that covers it. Rows C1 and C2 came from a second
-reading of the architecture and its specification, and rows R10 to R14 from a review of
-the layout, model and budget plan after the first schematic had landed.
+reading of the architecture and its specification, rows R10 to R14 from a review of
+the layout, model and budget plan after the first schematic had landed, and R15 from a
+review of the threshold-margin work that followed the signed-off column.
 
 .. list-table::
    :header-rows: 1
@@ -165,3 +166,21 @@ the layout, model and budget plan after the first schematic had landed.
        extracted length equals the schematic's.
      - ``column.area_um2`` in the analog configuration; ``threshold`` on the
        extracted column.
+   * - R15
+     - Bigger mirrors raise the offset in this read path. While ``rd`` is low
+       both mirror inputs carry a read's current, so every copy carries its
+       full mismatch from the release of ``eq``, while the fuse's difference
+       reaches the copies only through the input node (C/gm of 3 to 6 ns
+       against a window of about 4 ns). More gate area cuts the mismatch by its
+       square root but slows that node in proportion, so a static budget
+       predicts the wrong sign.
+     - high
+     - The six PMOS mirror devices keep their size. The threshold's spread is
+       cut by the clamp's gm, a stronger equalise and 1.4 ns more integration,
+       and the offset budget is measured in the clocked read at the sizes in
+       use (``make budget``).
+     - Paired run outside CI on the schematic, 40 samples at tt on the same
+       seeds and device order (commit c25e4a4): offset sigma 2.92 % at today's
+       size against 4.12 % with the six mirror devices at W 11.32, L 2.83 (twice
+       the area), threshold sigma over mean 4.08 % against 5.67 %, paired
+       correlation 0.85. Project row ``threshold_spread``.
