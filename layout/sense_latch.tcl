@@ -13,6 +13,25 @@ proc sense_latch_fet {device w l nf x y {extra {}}} {
         top [expr {$y + $w / 2.0 + $reach}] bottom [expr {$y - $w / 2.0 - $reach}]]
 }
 
+# Switch with its gate contacts on one side only, top for the NMOS row and bottom for
+# the PMOS row, placed by the edge of its diffusion on that side. Returns the x of every
+# gate and diffusion contact and the y of the gate contacts as gate.
+proc sense_latch_switch {device w l nf x edge side {extra {}}} {
+    set parameters [column_onesided_parameters $device $w $l $nf $side $extra]
+    set reach [dict get $parameters gate_to_polycont]
+    if {$side eq "top"} {
+        set y [expr {$edge - $w / 2.0}]
+        set gate [expr {$edge + $reach}]
+    } else {
+        set y [expr {$edge + $w / 2.0}]
+        set gate [expr {$edge - $reach}]
+    }
+    column_place_onesided sense_latch $device $parameters $x $y
+
+    set pitch [column_finger_pitch $l $nf $parameters]
+    return [dict create {*}[column_fingers $x $nf $pitch] gate $gate]
+}
+
 # tap strip of diffusion type psd or nsd, contacted along its length
 proc sense_latch_tap {diffusion x1 y1 x2 y2} {
     set contact [expr {$diffusion eq "psd" ? "psc" : "nsc"}]
@@ -37,10 +56,14 @@ proc draw_sense_latch {} {
     set tail_l 0.15
     set header_w 4.0    ;# XPH, two fingers
     set header_l 0.25
-    set nswitch_w 1.0   ;# XNEQ XNCA XNCB XDNA XDNB
+    set nswitch_w 1.0   ;# XNCA XNCB
     set nswitch_l 0.15
-    set pswitch_w 1.0   ;# XPEQ XPCA XPCB XDPA XDPB
+    set neq_w 2.0       ;# XNEQ, one finger on each side of the axis
+    set ndummy_w 1.25   ;# XDNA XDNB, two fingers each
+    set pswitch_w 1.0   ;# XPCA XPCB
     set pswitch_l 0.25
+    set peq_w 2.0       ;# XPEQ, as XNEQ
+    set pdummy_w 1.25   ;# XDPA XDPB, as XDNA
 
     # FRAME
     set width 40.0
@@ -50,14 +73,16 @@ proc draw_sense_latch {} {
 
     # ROWS AND LINES
     set y_pair 2.9                ;# pair and tail
-    set y_switch 5.9              ;# equalise switches
+    set y_ntop 6.45               ;# top edge of the NMOS switch diffusions
+    set y_nrow 5.95               ;# li strip of the NMOS switch row
     set y_eq 7.25
     set y_vcm 7.8
     set y_a 8.35
     set y_b 8.9
     set y_shield 9.45             ;# second vcm line, so a and b see the same neighbours
     set y_eq_n 10.0
-    set y_pswitch 11.15
+    set y_pbottom 10.3            ;# bottom edge of the PMOS switch diffusions
+    set y_prow 10.8               ;# li strip of the PMOS switch row
     set y_ppair 13.95
     set y_ntap [expr {$height - 1.45}]
     set line_w 0.3
@@ -77,17 +102,22 @@ proc draw_sense_latch {} {
     }
 
     # NMOS ROW 2
-    set neq [sense_latch_fet $nfet $nswitch_w $nswitch_l 1 $axis $y_switch]
+    # The switch rows have gate contacts only on the side facing the control lines, and
+    # their diffusions line up on that edge, to fit between the pair rows and the lines.
+    # The equaliser is one finger on each side of the axis, both with a on the left, so
+    # the inner contact of each belongs to the node of the other side.
     foreach side {-1 1} {
-        set ndummy($side) [sense_latch_fet $nfet $nswitch_w $nswitch_l 1 [expr {$axis + $side * 1.05}] $y_switch]
-        set ncm($side) [sense_latch_fet $nfet $nswitch_w $nswitch_l 1 [expr {$axis + $side * 3.2}] $y_switch]
+        set neq($side) [sense_latch_switch $nfet $neq_w $nswitch_l 1 [expr {$axis + $side * 0.8}] $y_ntop top]
+        set ndummy($side) [sense_latch_switch $nfet $ndummy_w $nswitch_l 2 [expr {$axis + $side * 2.25}] $y_ntop top \
+            {min_effl 0.33}]
+        set ncm($side) [sense_latch_switch $nfet $nswitch_w $nswitch_l 1 [expr {$axis + $side * 3.7}] $y_ntop top]
     }
 
     # PMOS ROW 2
-    set peq [sense_latch_fet $pfet $pswitch_w $pswitch_l 1 $axis $y_pswitch]
     foreach side {-1 1} {
-        set pdummy($side) [sense_latch_fet $pfet $pswitch_w $pswitch_l 1 [expr {$axis + $side * 1.45}] $y_pswitch]
-        set pcm($side) [sense_latch_fet $pfet $pswitch_w $pswitch_l 1 [expr {$axis + $side * 3.2}] $y_pswitch]
+        set peq($side) [sense_latch_switch $pfet $peq_w $pswitch_l 1 [expr {$axis + $side * 0.85}] $y_pbottom bottom]
+        set pdummy($side) [sense_latch_switch $pfet $pdummy_w $pswitch_l 2 [expr {$axis + $side * 2.3}] $y_pbottom bottom]
+        set pcm($side) [sense_latch_switch $pfet $pswitch_w $pswitch_l 1 [expr {$axis + $side * 3.7}] $y_pbottom bottom]
     }
 
     # PMOS ROW 1
@@ -186,18 +216,19 @@ proc draw_sense_latch {} {
         column_wire metal1 0.23 $x_gate $y_low $x_gate $y_high
         column_via1_turn $x_gate $y_other
 
-        # switch row chains: common-mode switch, dummy and equaliser on one li strip
-        foreach row {n p} y_row [list $y_switch $y_pswitch] {
+        # switch row chains: common-mode switch, dummy and outer contact of the
+        # equaliser on one li strip
+        foreach row {n p} y_row [list $y_nrow $y_prow] {
             set switch [set ${row}cm($side)]
-            set equaliser [set ${row}eq]
+            set equaliser [set ${row}eq($side)]
             set x_near [lindex [dict get $switch contacts] [expr {$side < 0 ? 1 : 0}]]
             set x_far [lindex [dict get $switch contacts] [expr {$side < 0 ? 0 : 1}]]
-            set x_middle [lindex [dict get $equaliser contacts] [expr {$side < 0 ? 0 : 1}]]
-            column_wire locali 0.17 $x_near $y_row $x_middle $y_row
+            set x_outer [lindex [dict get $equaliser contacts] [expr {$side < 0 ? 0 : 1}]]
+            column_wire locali 0.17 $x_near $y_row $x_outer $y_row
             column_mcon $x_drain $y_row
 
             # vcm jogs outward on li to clear the gate stub
-            set x_vcm [expr {$axis + $side * 3.9}]
+            set x_vcm [expr {$axis + $side * 4.1}]
             column_wire locali 0.17 $x_far $y_row $x_vcm $y_row
             column_mcon $x_vcm $y_row
             column_wire metal1 0.23 $x_vcm $y_row $x_vcm $y_vcm
@@ -205,11 +236,31 @@ proc draw_sense_latch {} {
         }
         column_via1_turn $x_vcm $y_shield
 
-        # switch and dummy gates, each dummy on the phase opposite to its switch row
-        foreach device [list $ncm($side) $pcm($side) $ndummy($side) $pdummy($side)] \
-                end {top bottom top bottom} y_line [list $y_eq $y_eq_n $y_eq_n $y_eq] {
+        # inner equaliser contacts, joined across the lines
+        set x_inner [lindex [dict get $neq($side) contacts] [expr {$side < 0 ? 1 : 0}]]
+        column_mcon $x_inner $y_nrow
+        column_mcon $x_inner $y_prow
+        column_wire metal1 0.23 $x_inner $y_nrow $x_inner $y_prow
+        column_via1_turn $x_inner $y_other
+
+        # switch gates
+        foreach device [list $ncm($side) $pcm($side)] y_line [list $y_eq $y_eq_n] {
             set x_stub [lindex [dict get $device gates] 0]
-            set y_stub [dict get $device $end]
+            set y_stub [dict get $device gate]
+            column_mcon $x_stub $y_stub
+            column_wire metal1 0.23 $x_stub $y_stub $x_stub $y_line
+            column_via1_turn $x_stub $y_line
+        }
+
+        # Dummy gates are strapped on li to a stub clear of the pair's trunks, inside them
+        # in the NMOS row and outside in the PMOS row so the two stubs do not meet. Each
+        # dummy takes the phase opposite to its switch row.
+        foreach device [list $ndummy($side) $pdummy($side)] offset {1.4 2.8} y_line [list $y_eq_n $y_eq] {
+            set x_stub [expr {$axis + $side * $offset}]
+            set y_stub [dict get $device gate]
+            set gates [dict get $device gates]
+            column_wire locali 0.17 [tcl::mathfunc::min $x_stub {*}$gates] $y_stub \
+                [tcl::mathfunc::max $x_stub {*}$gates] $y_stub
             column_mcon $x_stub $y_stub
             column_wire metal1 0.23 $x_stub $y_stub $x_stub $y_line
             column_via1_turn $x_stub $y_line
@@ -217,8 +268,12 @@ proc draw_sense_latch {} {
     }
 
     # EQUALISER GATES
-    foreach device [list $neq $peq] end {top bottom} y_line [list $y_eq $y_eq_n] {
-        set y_stub [dict get $device $end]
+    # both fingers strapped on li through the axis
+    foreach row {n p} y_line [list $y_eq $y_eq_n] {
+        set y_stub [dict get [set ${row}eq(-1)] gate]
+        set x_left [lindex [dict get [set ${row}eq(-1)] gates] 0]
+        set x_right [lindex [dict get [set ${row}eq(1)] gates] 0]
+        column_wire locali 0.17 $x_left $y_stub $x_right $y_stub
         column_mcon $axis $y_stub
         column_wire metal1 0.23 $axis $y_stub $axis $y_line
         column_via1_turn $axis $y_line

@@ -12,8 +12,11 @@ XNT nt sae vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 XPH ph sae_n vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same drive as the tail; L 0.25 for leakage
 
 * EQUALISE
-XNEQ a eq b vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts A and B in well under the 6 ns equalise
-XPEQ a eq_n b vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pair of XNEQ
+* At fs, 1.62 V and -40 C both switches see barely a threshold of drive with A and B near
+* 0.8 V. At W 1 they left up to 70 mV of the previous decision on A - B at the release of eq,
+* which set the lowest threshold samples, so the A-B pair is four times wider.
+XNEQ a eq b vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equalises within the 6 ns at fs_cold
+XPEQ a eq_n b vdda sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair of XNEQ
 XNCA a eq vcm vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ common mode only, same as XNEQ
 XPCA a eq_n vcm vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pair of XNCA
 XNCB b eq vcm vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XNCA
@@ -21,8 +24,8 @@ XPCB b eq_n vcm vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 
 
 * CHARGE-INJECTION DUMMIES
 * Half the switch width that touches each node, driven by the opposite phase.
-XDNA a eq_n a vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of XNEQ and XNCA
-XDPA a eq a vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of XPEQ and XPCA
-XDNB b eq_n b vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of XNEQ and XNCB
-XDPB b eq b vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of XPEQ and XPCB
+XDNA a eq_n a vssa sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half of XNEQ and XNCA
+XDPA a eq a vdda sky130_fd_pr__pfet_01v8 w=2.5 l=0.25 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half of XPEQ and XPCA
+XDNB b eq_n b vssa sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half of XNEQ and XNCB
+XDPB b eq b vdda sky130_fd_pr__pfet_01v8 w=2.5 l=0.25 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half of XPEQ and XPCB
 .ends
