@@ -45,8 +45,8 @@ proc draw_bias_mirror {} {
     set sink_l 2.0
     set keep_w 0.42         ;# XNKB XNKR and their dummies
     set keep_l 2.0
-    set replica_w 4.0       ;# XNR, two fingers like the clamp pair
-    set replica_l 1.0
+    set replica_w 16.0      ;# XNR, four fingers like the clamp pair
+    set replica_l 0.5
     set common_w 4.0        ;# XNCM
     set common_l 0.5
     set precharge_w 1.0     ;# XPPC XPPR
@@ -102,7 +102,7 @@ proc draw_bias_mirror {} {
     set x [expr {[dict get $inverter_n right] + 0.5}]
     set common_n [bias_mirror_fet $nfet $common_w $common_l 1 $x $y_ngate top]
     set x [expr {[dict get $common_n right] + 0.5}]
-    set replica [bias_mirror_fet $nfet [expr {$replica_w / 2}] $replica_l 2 $x $y_ngate top]
+    set replica [bias_mirror_fet $nfet [expr {$replica_w / 4}] $replica_l 4 $x $y_ngate top]
 
     # PMOS ROW
     set x 2.1
@@ -199,7 +199,7 @@ proc draw_bias_mirror {} {
     column_wire locali 0.17 [lindex [dict get $inverter_p gates] 0] $y_pgate $x_pd $y_pgate
 
     # DIODES
-    foreach device [list $sink_k $common_n $replica] k {0 0 1} {
+    foreach device [list $sink_k $common_n $replica $replica] k {0 0 1 3} {
         set x [lindex [dict get $device contacts] $k]
         set x_gate [lindex [dict get $device gates] 0]
         column_wire locali 0.17 $x [dict get $device y] $x $y_ngate
@@ -252,7 +252,7 @@ proc draw_bias_mirror {} {
 
     # nrs under the replica to the resistor head
     set y_low [expr {[dict get $replica low] + 0.25}]
-    foreach k {0 2} {
+    foreach k {0 2 4} {
         set x [lindex [dict get $replica contacts] $k]
         column_mcon $x $y_low
         column_wire metal1 0.23 $x $y_low $x $y_nrs

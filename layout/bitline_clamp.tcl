@@ -19,14 +19,14 @@ proc bitline_clamp_head {x1 y1 x2 y2} {
 
 proc draw_bitline_clamp {} {
     # SIZES
-    set clamp_w 2.0       ;# XNC and XNR, W 4 each in two fingers
-    set clamp_l 1.0
+    set clamp_w 4.0       ;# XNC and XNR, W 16 each in four fingers
+    set clamp_l 0.5
     set access_w 2.0      ;# XNA
     set access_l 0.15
     set reference_l 28.89 ;# XRF, three legs of one serpentine
     set reference_legs 3
 
-    set height 13.6
+    set height 15.6
 
     column_clear bitline_clamp
 
@@ -47,16 +47,18 @@ proc draw_bitline_clamp {} {
     bitline_clamp_head {*}$rx_head
 
     # CLAMP ROW
-    # Order D A B B A D, A = XNC and B = XNR, every drain to the left.
-    set row_y 9.575
+    # Order D A B B A A B B A D, A = XNC and B = XNR, every drain to the left. The drains
+    # keep the x of the first drawing, so the pads and the bl load stay where they were.
+    set row_y 10.575
+    set access_y 9.575
     set pitch 2.0
-    set first 4.0
-    set order {dummy xnc xnr xnr xnc dummy}
+    set first 3.75
+    set order {dummy xnc xnr xnr xnc xnc xnr xnr xnc dummy}
     set fingers {}
-    for {set k 0} {$k < 6} {incr k} {
+    for {set k 0} {$k < [llength $order]} {incr k} {
         lappend fingers [bitline_clamp_nfet $clamp_w $clamp_l [expr {$first + $k * $pitch}] $row_y]
     }
-    set last [expr {$first + 5 * $pitch}]
+    set last [expr {$first + ([llength $order] - 1) * $pitch}]
 
     # clamp guard ring
     set ring_left [expr {$first - $clamp_l / 2.0 - 0.29 - 0.425}]
@@ -104,13 +106,16 @@ proc draw_bitline_clamp {} {
     # clamp gate strap
     set gate_y [lindex [dict get [lindex $fingers 1] gate] 1]
     column_wire metal1 0.23 [expr {$first + $pitch - 0.365}] $gate_y [expr {$last - $pitch + 0.365}] $gate_y
-    column_gate_via1 [expr {2.4 + 1.4 * 4}] $gate_y ;# under the vclamp pad
+    column_gate_via1 [expr {2.4 + 1.4 * 4}] $gate_y
+    column_via2 [expr {2.4 + 1.4 * 4}] $gate_y
 
     # A vclamp strip under the row stands in for the gate strap over it, so the top and
-    # bottom buses have the same neighbours. It joins the pad in metal3.
+    # bottom buses have the same neighbours. It joins the strap in metal3. The vclamp pad
+    # sits on the strip, low in the block, so the column's shields start below the dc and
+    # dr pads and the dc track has no vclamp neighbour that dr lacks.
     set strip_y [expr {$row_y - $clamp_w / 2.0 - 0.275}]
     column_wire metal1 0.23 [expr {$first + $pitch - 0.365}] $strip_y [expr {$last - $pitch + 0.365}] $strip_y
-    column_via1 [expr {2.4 + 1.4 * 4}] $strip_y
+    column_gate_via1 [expr {2.4 + 1.4 * 4}] $strip_y
     column_via2 [expr {2.4 + 1.4 * 4}] $strip_y
     column_wire metal3 0.4 [expr {2.4 + 1.4 * 4}] $strip_y [expr {2.4 + 1.4 * 4}] $gate_y
 
@@ -123,7 +128,7 @@ proc draw_bitline_clamp {} {
     # A metal1 plate on bl, left of the clamp ring, stands in for the head of the
     # reference resistor that rl carries down to. Its height sets the match.
     set load_x 2.3
-    set load_half 0.8
+    set load_half 1.2
     set y [dict get $bus_y bl]
     column_paint metal1 0.6 [expr {$y - $load_half}] [expr {$load_x + 0.16}] [expr {$y + $load_half}]
     column_via1_turn $load_x $y
@@ -136,7 +141,7 @@ proc draw_bitline_clamp {} {
 
     # ACCESS DEVICE
     set access_x 29.0
-    set access [bitline_clamp_nfet $access_w $access_l $access_x $row_y \
+    set access [bitline_clamp_nfet $access_w $access_l $access_x $access_y \
         {guard 1 viagb 100}]
     set access_gate_y [lindex [dict get $access gate] 1]
     column_gate_via1 $access_x $access_gate_y
@@ -145,7 +150,7 @@ proc draw_bitline_clamp {} {
     set rx_x [expr {([lindex $rx_head 0] + [lindex $rx_head 2]) / 2.0}]
     set rx_y [expr {([lindex $rx_head 1] + [lindex $rx_head 3]) / 2.0}]
     set drain_x [lindex [dict get $access drain] 0]
-    set rx_route_y [expr {$row_y + 0.5}]
+    set rx_route_y [expr {$access_y + 0.5}]
     column_via1 $rx_x $rx_y
     column_via1 $drain_x $rx_route_y
     column_wire metal2 0.3 $rx_x $rx_y $rx_x $rx_route_y
@@ -153,9 +158,9 @@ proc draw_bitline_clamp {} {
 
     # ref_source over the clamp ring to its pad
     set source_x [lindex [dict get $access source] 0]
-    set source_route_y [expr {$row_y - 0.5}]
-    set turn_x 17.0
-    set source_pad_y 12.2
+    set source_route_y [expr {$access_y - 0.5}]
+    set turn_x 25.0
+    set source_pad_y 14.2
     column_via1 $source_x $source_route_y
     column_wire metal2 0.3 $turn_x $source_route_y $source_x $source_route_y
     column_wire metal2 0.3 $turn_x $source_route_y $turn_x $source_pad_y
@@ -163,7 +168,7 @@ proc draw_bitline_clamp {} {
 
     # RING TIES
     set resistor_ring_top 7.285
-    foreach x [list 6.0 12.0 $access_x] {
+    foreach x [list 6.0 12.0 18.0 $access_x] {
         column_paint metal1 [expr {$x - 0.5}] $resistor_ring_top [expr {$x + 0.5}] $ring_bottom
     }
 
@@ -174,7 +179,7 @@ proc draw_bitline_clamp {} {
     column_pad bl 0 [dict get $bus_y bl]
     column_pad rl 1 [dict get $bus_y rl]
     column_pad ref_source 2 $source_pad_y
-    column_pad vclamp 4 $gate_y
+    column_pad vclamp 4 $strip_y
     column_pad dc 5 [dict get $bus_y dc]
     column_pad dr 6 [dict get $bus_y dr]
     column_pad wlr 19 $access_gate_y

@@ -19,7 +19,7 @@ XNCS vcasp vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58
 * CLAMP-GATE REPLICA
 XPR1  nr0 ib vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA copy
 XPR1C vclamp vcasp nr0 vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same cascode as the difference mirror
-XNR vclamp vclamp nrs vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the clamp pair
+XNR vclamp vclamp nrs vssa sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as the clamp pair, so vclamp tracks its Vgs
 XRR nrs vssa vssa sky130_fd_pr__res_high_po_0p69 l=41.4 $ 20 kOhm, source at 0.2 V for 10 uA
 
 * KEEP-ALIVE SINKS
