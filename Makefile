@@ -118,9 +118,11 @@ budget-report:
 		$(foreach corner,$(BUDGET_CORNERS),$(if $(wildcard $(SAMPLES)_$(corner)/spec/threshold),--samples $(corner)=$(SAMPLES)_$(corner)/spec/threshold)) \
 		--source "the budget runs in $(BUDGET_OUT) at commit $(COMMIT)" --out doc/offset_budget.md
 
+# signoff sim exits non-zero while a row such as offset_sigma_kept is missed, so its status is
+# not taken here; the report reads every sample's own files and fails on a missing one.
 budget-samples:
 	for corner in $(BUDGET_CORNERS); do \
-		signoff sim $(CONFIG) threshold --corner $$corner --samples 40 --schematic -j 2 --out $(SAMPLES)_$$corner || exit 1; \
+		signoff sim $(CONFIG) threshold --corner $$corner --samples 40 --schematic -j 2 --out $(SAMPLES)_$$corner; \
 	done
 
 clean:

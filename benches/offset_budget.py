@@ -7,6 +7,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import model  # noqa: E402
 import read_measure  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -49,8 +50,6 @@ FETS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr_
 RESISTOR = "sky130_fd_pr__res_high_po"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-CELL_INCLUDE = re.compile(r"^\.include\s+(netlist/\S+|benches/fuse\.sp)\s*$", re.IGNORECASE)
-BENCH_INCLUDE = re.compile(r"^\.include\s+(benches/\S+)\s*$", re.IGNORECASE)
 
 
 class BudgetError(Exception):
@@ -286,19 +285,8 @@ def is_schematic(lines):
 
 # DECKS
 
-def inline(path):
-    lines = []
-    with open(os.path.join(ROOT, path)) as handle:
-        for line in handle.read().splitlines():
-            if CELL_INCLUDE.match(line):
-                continue
-            match = BENCH_INCLUDE.match(line)
-            lines += inline(match.group(1)) if match else [line]
-    return lines
-
-
 def assemble(path, header, netlist, control=()):
-    lines = inline(path)
+    lines = model.inline(path)
     if not lines or lines[-1].strip().lower() != ".end":
         raise BudgetError(f"{path}: no .end line")
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:-1]
@@ -765,7 +753,10 @@ def report(corners, schematic, extracted, measured, source):
             row += ["", "", ""]
     lines.append("| " + " | ".join(row) + " |")
     lines += ["", "Not counted: the cross-coupled pair of the latch, which carries no current before "
-              "the strobe, so its mismatch does not show in the figure and needs the decision itself; "
+              "the strobe, so its mismatch does not show in the figure and needs the decision itself "
+              "(paired runs of the extracted column at fs_cold with either pair at four times its area "
+              "left the threshold's spread unchanged within 1 %, see the note on the weak equalise in "
+              "doc/failures); "
               "the bias generator, the timer and the word-line drivers, which feed both paths alike; "
               "and the fuse, which the bench models without mismatch. The kit draws no mobility or "
               "oxide mismatch for these devices (those lines of its models are commented out), and "

@@ -43,7 +43,7 @@ macro's datasheet.
          |      +-----+------+  |         |                      |
          |            | eq sae  |         |                      |
    +-----v------------v---------|---------v------------+         |
-   | column x16 (drawn: 40 x 105.16 um)                |         |
+   | column x16 (drawn: 40 x 107.16 um)                |         |
    |  bias_mirror -> bitline_clamp -> difference_mirror|         |
    |           -> sense_latch -> output_latch ---------+---------+
    +------------------+--------------------------------+
@@ -57,27 +57,27 @@ macro's datasheet.
 ## Results
 
 The figures below come from the clean-clone CI run (`.ci/run`, empty HOME) of commit
-05fd315, taken from that run's `build/signoff/skifuse/spec/table.md`,
-`build/signoff/skifuse_column/spec/table.md` and the logs of its command benches. The
-column's read path is the extracted layout in every bench; the bias generator, timer,
-word-line drivers and array are schematic. (`signoff` marks these rows "met on the
-schematic" because those other blocks have no layout; its row titles name the extracted
-column.) The verdicts of that run were SIGNOFF OPEN for the macro, with the two failing rows
-on the pending list, and SIGNOFF PASS for the drawn column.
+6d90d8a, taken from that run's `build/signoff/skifuse/spec/table.md`,
+`build/signoff/skifuse_column/spec/table.md` and the logs of its benches. The column's read
+path is the extracted layout in every bench; the bias generator, timer, word-line drivers
+and array are schematic. (`signoff` marks these rows "met on the schematic" because those
+other blocks have no layout; its row titles name the extracted column.) The verdicts of that
+run were SIGNOFF OPEN for the macro, with its one failing row on the pending list, and
+SIGNOFF PASS for the drawn column.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Read threshold, 5 corners x 40 mismatch samples | 12 to 32 kOhm | 12.90 kOhm (greatest 26.94) | fs_cold, sample 36 | met, extracted column |
-| Threshold offset sigma, 40 samples | at most 5 % | 3.92 % | tt | met, extracted column |
-| Read access, intact fuse | at most 20 ns | 13.66 ns | ss_cold | met, extracted column |
-| Read access, blown fuse | at most 20 ns | 13.69 ns | ss_cold | met, extracted column |
-| Read access of the drawn column, blown fuse (`skifuse_column`) | at most 20 ns | 13.69 ns | ss_cold | met, extracted column |
+| Read threshold, 5 corners x 40 mismatch samples | 12 to 32 kOhm | 15.51 kOhm (greatest 26.65) | fs_cold, sample 5 | met, extracted column |
+| Threshold offset sigma, 40 samples | at most 5 % | 3.52 % | tt | met, extracted column |
+| Read access, intact fuse | at most 20 ns | 15.60 ns | ss_cold | met, extracted column |
+| Read access, blown fuse | at most 20 ns | 15.61 ns | ss_cold | met, extracted column |
+| Read access of the drawn column, blown fuse (`skifuse_column`) | at most 20 ns | 15.61 ns | ss_cold | met, extracted column |
 | Wake-up, request to first valid word | at most 500 ns | 399.1 ns | every corner | met, extracted column |
-| Power-down current, pin current included | at most 1 uA | 0.60 uA | ff_hot | met, extracted column |
+| Power-down current, pin current included | at most 1 uA | 0.62 uA | ff_hot | met, extracted column |
 | Boot load, patterns 0, 1 and 3 | 256 bits | 256 | tt | met, extracted column |
 | Boot load, patterns 0 and 1 | 256 bits | 256 | every corner | met, extracted column |
-| Boot-load supply current, all intact | at most 6 mA | 1.70 mA | tt | met, extracted column |
-| Model threshold against the transistor threshold | at most 10 % | 2.28 % | sf_hot | met, model and extracted column |
+| Boot-load supply current, all intact | at most 6 mA | 1.87 mA | tt | met, extracted column |
+| Model threshold against the transistor threshold | at most 10 % | 1.64 % | ss_cold | met, model and extracted column |
 | Logic bench around the model, failed checks | 0 | 0 | | met, RTL and model |
 | Reset test, unknown output bits | 0 | 0 | RTL and synthesised netlist | met |
 | Route violations after the stock OpenROAD flow | 0 | 0 | | met, flow |
@@ -85,8 +85,8 @@ on the pending list, and SIGNOFF PASS for the drawn column.
 | Hold slack, 5 % derate, slow / fast library | at least 0 ns | 0.134 / 0.120 ns | | met, flow |
 | DRC and LVS of the drawn column (`skifuse_column`) | no errors, match | none, match | | met, layout |
 
-Stretch rows, which gate nothing: the offset sigma misses 2 % (3.92 %), and read access
-misses 8 ns at every corner (8.69 to 13.69 ns). The boot-load current is that of `vdda`;
+Stretch rows, which gate nothing: the offset sigma misses 2 % (3.52 %), and read access
+misses 8 ns at every corner (9.87 to 15.61 ns). The boot-load current is that of `vdda`;
 the logic's current is not simulated, and the flow estimates it at 0.58 mA (1.05 mW at
 1.8 V, see Logic below).
 
@@ -94,31 +94,70 @@ The project's own rows, from the same run:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| `mirror_headroom`: least Vds - Vdsat of the clamp and mirror devices at the strobe | at least 0 mV | 28.3 mV | ff_hot, sample 16 | met |
-| `offset_mean`: mean offset of 40 samples at each corner | -1.5 to 1.5 % | -1.66 % | sf_hot | missed, pending |
-| `threshold_history`: threshold after a blown and after an intact read, no mismatch | 12 to 32 kOhm | 16.91 kOhm (greatest 24.17) | fs_cold | met |
-| `offset_sigma_kept`: offset sigma at tt held at the 2.40 % of the first schematic | at most 2.40 % | 3.92 % | tt | missed, pending |
+| `threshold_spread`: threshold sigma over mean, 40 samples at each corner | at most 0.0638 | 0.0498 | ff_hot | met |
+| `offset_sigma_corners`: offset sigma, 40 samples at each corner | at most 4.5 % | 4.00 % | ff_hot | met |
+| `mirror_headroom`: least Vds - Vdsat of every clamp and mirror device at the strobe | at least 0 mV | 25.3 mV | ff_hot, sample 36 | met |
+| `offset_mean`: mean offset of 40 samples at each corner | -1.5 to 1.5 % | -1.29 % | sf_hot | met |
+| `threshold_history`: threshold after a blown and after an intact read, no mismatch | 12 to 32 kOhm | 16.73 kOhm (greatest 23.91) | fs_cold | met |
+| `offset_sigma_kept`: offset sigma at tt held at the 2.40 % of the first schematic | at most 2.40 % | 3.52 % | tt | missed, pending |
 | `dout_hold`: `dout` holds through the equalise edge | 1 | 1 | every corner | met |
 | `model_threshold_range`: threshold of the model | 12 to 32 kOhm | 16.64 kOhm (greatest 23.62) | fs_cold | met, model |
 
-The two missed rows stay in `signoff/pending` after three recorded attempts each
-(`doc/failures/offset_sigma.md`, `doc/failures/extracted_offset.md`).
+`offset_sigma_kept` stays in `signoff/pending` after three recorded attempts
+(`doc/failures/offset_sigma.md`). `threshold_spread` holds every corner's mean plus and minus
+4.5 sigma inside the 12 to 32 kOhm window: its bound is (16.84 - 12) / (4.5 x 16.84) from
+fs_cold's mean, the lowest, and it is applied at every corner. `mirror_headroom` covers the
+clamp pair, all six PMOS mirror devices and their cascodes, and the four NMOS sinks.
 
 By corner, over the 40 mismatch samples of the same run (extracted column):
 
-| Corner | Threshold, kOhm: least / mean / greatest | Offset mean / sigma, % | Least headroom, mV | History shift, % | Access blown / intact, ns | Power-down current, uA |
-|---|---|---|---|---|---|---|
-| tt | 18.24 / 20.49 / 22.90 | -1.08 / 3.92 | 70.4 | -1.1 | 10.28 / 10.19 | 0.23 |
-| ss_cold | 19.47 / 21.85 / 24.17 | +0.82 / 3.90 | 61.2 | +2.2 | 13.69 / 13.66 | 0.20 |
-| ff_hot | 15.85 / 18.20 / 20.77 | -1.18 / 4.38 | 28.3 | -1.1 | 8.82 / 8.69 | 0.60 |
-| sf_hot | 21.93 / 24.25 / 26.94 | -1.66 / 3.53 | 83.1 | -1.1 | 10.67 / 10.42 | 0.28 |
-| fs_cold | 12.90 / 16.90 / 19.26 | -0.64 / 5.87 | 38.1 | 0.0 | 10.58 / 10.46 | 0.18 |
+| Corner | Threshold, kOhm: least / mean / greatest | Sigma / mean | Mean - 4.5 sigma / mean + 4.5 sigma, kOhm | Offset mean / sigma, % | Least headroom, mV | History shift, % | Access blown / intact, ns | Power-down current, uA |
+|---|---|---|---|---|---|---|---|---|
+| tt | 18.64 / 20.31 / 22.65 | 4.21 % | 16.46 / 24.16 | -0.85 / 3.52 | 77.4 | -1.1 | 11.67 / 11.58 | 0.24 |
+| ss_cold | 20.33 / 21.78 / 24.44 | 4.25 % | 17.61 / 25.95 | +1.06 / 3.82 | 60.8 | +2.2 | 15.61 / 15.60 | 0.20 |
+| ff_hot | 16.55 / 17.92 / 20.33 | 4.98 % | 13.91 / 21.94 | -0.32 / 4.00 | 25.3 | -1.1 | 10.05 / 9.87 | 0.62 |
+| sf_hot | 22.17 / 24.02 / 26.65 | 4.07 % | 19.62 / 28.43 | -1.29 / 3.50 | 78.3 | 0.0 | 12.07 / 11.88 | 0.29 |
+| fs_cold | 15.51 / 16.84 / 18.84 | 4.25 % | 13.61 / 20.06 | -1.05 / 3.55 | 64.8 | 0.0 | 12.07 / 11.99 | 0.19 |
 
-The offset sigmas at corners other than tt and the history shifts are read from the
-threshold runs' own logs (`offset_pct`, `history_shift_pct`); no row judges them. The
-bisection step is 1.1 %, so a history shift of 1.1 % is one step. The lowest threshold,
-12.90 kOhm at fs_cold, is 7.5 % above its limit, and fs_cold has the widest spread.
-`doc/crossings.md` gives the benches at four crossings of the specification's ranges.
+The history shifts come from the threshold runs' logs (`history_shift_pct`). The bisection
+step is 1.1 %, so a history shift of 1.1 % is one step. The narrowest margin to the window is
+at fs_cold, where the mean less 4.5 sigma is 13.61 kOhm, 13 % above the 12 kOhm limit; in the
+CI run of 4921e2d, before the mends below, the lowest sample alone was 12.90 kOhm.
+`doc/crossings.md` gives the benches at five crossings of the specification's ranges.
+
+### Threshold margin
+
+Three changes took the threshold's spread at fs_cold from 7.06 % to 4.25 % of its mean and
+the least sample from 12.90 to 15.51 kOhm, each measured on the extracted column over the
+same 40 seeds at fs_cold (runs outside CI):
+
+| Change | Threshold sigma / mean at fs_cold | Least sample, kOhm |
+|---|---|---|
+| as in the CI run of 4921e2d | 7.06 % | 12.90 |
+| equalise pair W 4 in place of W 1 (`doc/failures/weak_equalise_at_fs_cold.md`) | 5.23 % | 15.17 |
+| and 1.4 ns more integration (sae ramp capacitor 7.6 um square in place of 7 um) | 5.13 % | 15.17 |
+| and the clamp pair and its replica at W 16, L 0.5 in place of W 4, L 1 | 4.25 % | 15.51 |
+
+The second row was run with the switch sizes edited into the extracted netlist, the third
+with the redrawn latch, and the last is the CI run of 6d90d8a with the redrawn clamp. The equalise was the reason why the
+extraction carried so much more offset than the schematic at fs_cold: at 1.62 V and -40 C its
+W 1 switches barely conducted at A and B's level, and with the wiring of the drawn column on A
+and B they left up to 70 mV of the previous decision at the release of `eq`. The longer
+integration costs read access (15.61 ns at ss_cold, from 13.69 ns). Larger mirrors were not
+tried in the column, because paired runs show that they raise the offset in this read path
+(R15 in `doc/design_review.rst`).
+
+`make budget` (`benches/offset_budget.py`) measures each matched group's share of the
+threshold in the clocked read, from a 2 mV source in series with each gate of the schematic,
+and compares the schematic with the extraction by currents injected at labelled nets. Its
+note, `doc/offset_budget.md`, comes from runs at commit 6d90d8a. The three PMOS mirror pairs
+carry the largest shares (2.83, 1.71 and 1.71 % of the threshold at tt), then the two NMOS
+sink pairs, the keep-alive sinks and the clamp pair (1.2 to 1.3 % each). The quadrature sum,
+4.41 % at tt and 4.49 % at fs_cold, lies 24 and 25 % above the 40-sample sigma of the
+schematic (3.56 and 3.60 %), outside the 20 % that the budget was to reach; the excess was not
+traced. On the extraction A - B moves 6.2 to 6.4 mV per percent of cell current against 23 mV
+on the schematic, because the wiring adds about 47 fF to each of A and B, so anything that
+sets A and B before the strobe weighs nearly four times as much there.
 
 ## Model
 
@@ -147,23 +186,23 @@ The bench then bisects the model's threshold over whole loads in Icarus
 without mismatch, and compares them. The same model compiles in Verilator
 (`make model-verilator`) and gives the same threshold at tt.
 
-Parameters and thresholds from the `model` bench of the CI run of 05fd315:
+Parameters and thresholds from the `model` bench of the CI run of 6d90d8a:
 
 | Corner | R_ref, kOhm | R_access, ohm | V_clamp, mV | dV_clamp, mV | I_error A / B, nA | Access, ns | Model threshold, kOhm | Transistor threshold, kOhm | Error, % |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 20.087 | 390.8 | 192.57 | 0.000 | 98.15 / 98.15 | 10.28 | 20.09 | 20.33 | -1.19 |
-| ss_cold | 22.048 | 388.9 | 198.86 | 0.000 | -25.04 / -25.05 | 13.69 | 22.05 | 21.69 | +1.64 |
-| ff_hot | 17.832 | 381.9 | 178.77 | -0.000 | 112.65 / 112.62 | 8.82 | 17.83 | 18.04 | -1.18 |
-| sf_hot | 23.624 | 486.2 | 221.29 | -0.000 | 113.41 / 113.37 | 10.67 | 23.62 | 24.17 | -2.28 |
-| fs_cold | 16.642 | 367.6 | 157.49 | 0.000 | -21.45 / -21.46 | 10.58 | 16.64 | 16.91 | -1.58 |
+| tt | 20.087 | 390.8 | 194.28 | 0.000 | 99.71 / 99.71 | 11.67 | 20.09 | 20.33 | -1.19 |
+| ss_cold | 22.048 | 389.0 | 200.15 | 0.000 | 85.34 / 85.34 | 15.61 | 22.05 | 21.69 | +1.64 |
+| ff_hot | 17.832 | 381.9 | 181.17 | -0.000 | 115.30 / 115.26 | 10.05 | 17.83 | 18.04 | -1.18 |
+| sf_hot | 23.624 | 486.2 | 223.65 | -0.000 | 115.63 / 115.61 | 12.07 | 23.62 | 23.91 | -1.21 |
+| fs_cold | 16.642 | 367.6 | 158.57 | -0.000 | 75.66 / 75.66 | 12.07 | 16.64 | 16.73 | -0.51 |
 
 With no mismatch the clamp pair and the two mirror halves match to within 0.1 uV and
 0.04 nA, so the model's threshold is the reference resistor at every corner, and the
-transistors' flip point lies within 2.3 % of it. The model leaves out the bit-line
-settling and the latch's dynamics; the difference was not broken down further. The model's supply currents
-(power-down, between reads, reading) are 2.8 nA, 1.22 mA and 1.24 mA at tt: 16 times the
-column's operating-point current plus the rest of the bench, without switching currents,
-the logic or the `ibias` pin. The wake bench's transient gives 0.23 uA in power-down at tt.
+transistors' flip point lies within 1.7 % of it. The model leaves out the bit-line settling
+and the latch's dynamics; the difference was not broken down further. The model's supply
+currents (power-down, between reads, reading) are 3.1 nA, 1.22 mA and 1.24 mA at tt: 16 times
+the column's operating-point current plus the rest of the bench, without switching currents,
+the logic or the `ibias` pin. The wake bench's transient gives 0.24 uA in power-down at tt.
 
 ## Logic
 
@@ -186,7 +225,7 @@ clock gate that makes `rd` and the 256-bit shadow register. Three benches check 
   combinational generated clock on its port, because synthesis merges the gate's AND into
   the word decode.
 
-Flow figures of the CI run of 05fd315:
+Flow figures of the CI run of 6d90d8a:
 
 | Figure | Value |
 |---|---|
@@ -203,7 +242,7 @@ select, so the word lines cannot glitch after the clock tree is built
 ## Planted faults
 
 Each is a patch that `signoff` applies to a copy of the project; all four were caught in
-the CI run of 05fd315.
+the CI run of 6d90d8a.
 
 | Fault | Patch | Caught by |
 |---|---|---|
@@ -215,18 +254,18 @@ the CI run of 05fd315.
 ## Layout
 
 `make layout` runs `layout/column.tcl` in Magic, which sources the shared helpers
-(`layout/helpers.tcl`) and one script for each block, stacks the blocks and writes
-`build/layout/column.gds`. The
-column is 40.00 x 105.16 um, 4206.4 um2 (`column.area_um2` of the `skifuse_column` run
-above), with the five blocks stacked from the array side up:
+(`layout/helpers.tcl`) and one script for each block (`layout/bitline_clamp.tcl` and so
+on), stacks the blocks and writes `build/layout/column.gds`. The column is 40.00 x 107.16 um,
+4286.4 um2 (`column.area_um2` of the `skifuse_column` run above), with the five blocks
+stacked from the array side up:
 
 | Block | From y, um | Drawn as |
 |---|---|---|
-| `bitline_clamp` | 0 | clamp pair D A B B A D with dummies in a guard ring; the reference resistor one serpentine res_high_po device |
-| `bias_mirror` | 14.60 | column bias input, cascode bias, clamp-gate replica, keep-alive sinks, latch common mode, input precharge and power-down switches |
-| `difference_mirror` | 33.60 | six PMOS mirror devices in two common-centroid rows of six fingers and two dummies, cascodes beside them in the same order, NMOS sinks common-centroid with dummies |
-| `sense_latch` | 78.16 | latch and its switches mirror-symmetric about the line between A and B |
-| `output_latch` | 96.21 | set-reset latch gated by `sae` |
+| `bitline_clamp` | 0 | clamp pair D A B B A A B B A D (fingers of W 4, L 0.5) with dummies in a guard ring; the reference resistor one serpentine res_high_po device |
+| `bias_mirror` | 16.60 | column bias input, cascode bias, clamp-gate replica (four fingers like the clamp pair), keep-alive sinks, latch common mode, input precharge and power-down switches |
+| `difference_mirror` | 35.60 | six PMOS mirror devices in two common-centroid rows of six fingers and two dummies, cascodes beside them in the same order, NMOS sinks common-centroid with dummies |
+| `sense_latch` | 80.16 | latch and its switches mirror-symmetric about the line between A and B; the equalise pair and its dummies split in two fingers, one on each side of that line |
+| `output_latch` | 98.21 | set-reset latch gated by `sae` |
 
 Rails and control lines run across the column, so columns abut at a 40 um pitch. The
 extraction holds the devices and the wire capacitance; wire resistance is not extracted.
@@ -276,26 +315,29 @@ row at every corner, and `signoff run signoff/skifuse_column.toml` checks the dr
 (DRC, LVS, extraction and its read access). The last line of each is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, which holds every unmet row and every part that is not built yet.
-`make plots RUN=...` redraws the datasheet's plots.
+`make plots RUN=...` redraws the datasheet's plots. Outside CI, `make budget` and
+`make budget-samples` write the offset budget (`doc/offset_budget.md`), and `make crossings`
+runs the benches at the crossings of the specification's ranges (`doc/crossings.md`).
 
 ## Benches
 
-Times are the wall time of each run at tt in the CI run of 05fd315, read from its run
-folders, with eight runs at a time on eight cores. Every ngspice run is single-thread.
+Times are the wall time of each run at tt in the CI run of 6d90d8a, read from its run
+folders, with eight runs at a time on eight cores; other simulations outside CI shared the
+machine during that run, so they are somewhat long. Every ngspice run is single-thread.
 
 | Bench | Circuit | Prints | Time at tt |
 |---|---|---|---|
-| `threshold` | one column with its bias generator, timer, word-line drivers, 16 cells and the gate loads of the other 15 columns; a bisection of 7 steps from a 10 to 40 kOhm bracket after a blown read, or in both orders with `orders=2` | `r_flip_kohm`, `offset_pct`, `headroom_mv`, `vcm_eq_mv`, and `history_shift_pct` with `orders=2` | 21 s a mismatch sample, 40 s with `orders=2` |
+| `threshold` | one column with its bias generator, timer, word-line drivers, 16 cells and the gate loads of the other 15 columns; a bisection of 7 steps from a 10 to 40 kOhm bracket after a blown read, or in both orders with `orders=2` | `r_flip_kohm`, `offset_pct`, `headroom_mv`, `vcm_eq_mv`, and `history_shift_pct` with `orders=2` | 29 s a mismatch sample, 44 s with `orders=2` |
 | `access` | the same column reading blown, intact, blown, with `dout` preset opposite | `t_intact_ns`, `t_blown_ns`, `dout_hold_ok` | 3 s |
-| `wake` | the whole macro with the logic in d_cosim, held in reset, released just after a clock edge, through a full load | `i_pd_ua`, `t_wake_ns` | 5 min 42 s |
-| `boot` | the whole macro with the logic in d_cosim, one full load of pattern `pattern` | `bits_correct`, `i_avg_ma` | 4 min 55 s (pattern 0) |
-| `model` | command: operating points of the column, bias and array, the access deck, the model in Icarus and the threshold deck without mismatch | the parameters, `threshold_kohm`, `transistor_threshold_kohm`, `threshold_error_pct` | 22 s |
-| `logic` | command: the logic bench and the reset test in Icarus, after the flow's synthesis | `failures`, `reset_unknown_outputs` | 7 s |
-| `flow` | command: the stock OpenROAD flow and one timing run for each library | `route_violations`, setup and hold slack at each library, `logic_area_um2`, `logic_power_mw` | 2 min 55 s |
+| `wake` | the whole macro with the logic in d_cosim, held in reset, released just after a clock edge, through a full load | `i_pd_ua`, `t_wake_ns` | 4 min 48 s |
+| `boot` | the whole macro with the logic in d_cosim, one full load of pattern `pattern` | `bits_correct`, `i_avg_ma` | 4 min 20 s (pattern 0) |
+| `model` | command: operating points of the column, bias and array, the access deck, the model in Icarus and the threshold deck without mismatch | the parameters, `threshold_kohm`, `transistor_threshold_kohm`, `threshold_error_pct` | 27 s |
+| `logic` | command: the logic bench and the reset test in Icarus, after the flow's synthesis | `failures`, `reset_unknown_outputs` | 12 s |
+| `flow` | command: the stock OpenROAD flow and one timing run for each library | `route_violations`, setup and hold slack at each library, `logic_area_um2`, `logic_power_mw` | 2 min 52 s |
 
-The whole CI run of commit 05fd315 took 23 minutes on 8 cores and 159.5 CPU minutes in all
-(user and system time of `.ci/run`), within the 200 CPU minutes that let it finish within
-120 minutes on a 2-core machine. Most of it goes to the 210 threshold runs (five corners of
+The whole CI run of commit 6d90d8a took 24 minutes on 8 cores and 140.7 CPU minutes in all
+(user and system time of `.ci/run`: 8319.6 s and 120.0 s), within the 200 CPU minutes that
+let it finish within 120 minutes on a 2-core machine. Most of it goes to the 210 threshold runs (five corners of
 40 mismatch samples and five runs of both orders) and the 17 whole-macro runs of `boot`
 and `wake`.
 
@@ -304,11 +346,11 @@ and `wake`.
 | Folder | Contents |
 |---|---|
 | `netlist/` | one hand-written subcircuit a file; `gen_array.py` writes the two array netlists |
-| `benches/` | ngspice decks, the fuse model, the one-column and whole-macro fixtures, the standard-cell interface, the measurement scripts, the model's bench and the logic's testbenches, and the crossings configuration |
+| `benches/` | ngspice decks, the fuse model, the one-column and whole-macro fixtures, the standard-cell interface, the measurement scripts, the model's bench, the offset budget and the logic's testbenches, and the crossings and budget configurations |
 | `rtl/` | `skifuse_logic` and its co-simulation wrapper |
 | `model/` | the real-number model of the macro and of its core |
 | `flow/` | the OpenROAD flow's configuration, constraints, script and report reader |
 | `layout/` | one Magic script a drawn block, the shared helpers, the column's assembly (`column.tcl`) and the KLayout script that renders it |
 | `signoff/` | the two configurations, the locked limits and the pending list |
 | `tests/` | measurement tests, their inputs and the planted faults |
-| `doc/` | the datasheet, its plots and their generator, the design review table, the crossings note, the notes on design failures and the layout picture |
+| `doc/` | the datasheet, its plots and their generator, the design review table, the crossings note, the offset budget, the notes on design failures and the layout picture |

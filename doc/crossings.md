@@ -12,26 +12,43 @@ one-column `access` and `threshold` benches, and `wake` adds the logic and the w
 | `ff_hot_low_vdd` | ff | 1.62 V | 85 C | low |
 | `ff_hot_rc_high` | ff | 1.98 V | 85 C | high |
 | `ss_cold_rc_low` | ss | 1.62 V | -40 C | low |
+| `fs_hot_low_vdd` | fs | 1.62 V | 85 C | low |
 
-`make crossings` runs them (`benches/crossings.toml` adds the four corners to the macro's
-configuration). The figures below come from that run on commit a86fabf, with the
-drawn column extracted and the rest of the macro as schematic, without mismatch.
+`make crossings` runs them (`benches/crossings.toml` adds the five corners to the macro's
+configuration), and repeats the threshold bench with 10 mismatch samples at the two hot,
+low-supply crossings. The figures below come from those runs on commit 6d90d8a, with the
+drawn column extracted and the rest of the macro as schematic.
 
-| Crossing | Access, blown / intact (ns) | Threshold after blown / intact read (kOhm) | Offset (%) | `headroom_mv` | Wake-up (ns) | Power-down current (uA) |
-|---|---|---|---|---|---|---|
-| `ss_cold_typ` | 12.33 / 12.22 | 18.84 / 19.47 | +1.7 | 74 | 399.1 | 0.20 |
-| `ff_hot_low_vdd` | 8.61 / 8.42 | 18.24 / 18.04 | -1.0 | 11 | 399.1 | 0.59 |
-| `ff_hot_rc_high` | 11.10 / 10.92 | 24.17 / 23.91 | -0.7 | 56 | 399.1 | 0.60 |
-| `ss_cold_rc_low` | 11.13 / 10.97 | 16.02 / 16.55 | +2.7 | 65 | 399.1 | 0.20 |
+| Crossing | Access, blown / intact (ns) | Threshold after blown / intact read (kOhm) | Offset (%) | `headroom_mv` |
+|---|---|---|---|---|
+| `ss_cold_typ` | 14.04 / 13.97 | 19.05 / 19.47 | +1.8 | 73.3 |
+| `ff_hot_low_vdd` | 9.74 / 9.53 | 18.04 / 18.04 | -1.1 | 14.3 |
+| `ff_hot_rc_high` | 12.71 / 12.60 | 23.91 / 23.91 | -0.8 | 55.5 |
+| `ss_cold_rc_low` | 12.55 / 12.39 | 16.02 / 16.55 | +3.0 | 61.8 |
+| `fs_hot_low_vdd` | 11.25 / 11.01 | 17.85 / 17.85 | -0.2 | **-37.8** |
 
-Every row of the specification and every row of the project's own that these benches print was met
-at all four crossings, and no block stopped working, so no case was added as a row. Two
-figures sit closer to their limits than at the sign-off corners:
-- At ff and 85 C with a 1.62 V supply the input cascodes keep only 11 mV at the strobe, against
-  48 mV at ff_hot. The mirror's gate then sits lowest below the supply, which leaves the least
-  room for the cascode. Mismatch was not run there.
-- With low resistors at ss and -40 C the threshold falls to 16.0 kOhm after a blown read and
-  shifts by 3.3 % with the previous read, the largest history shift seen.
+With 10 mismatch samples:
+
+| Crossing | Threshold, least to greatest (kOhm) | Threshold sigma / mean | Offset mean / sigma (%) | `headroom_mv`, least to greatest |
+|---|---|---|---|---|
+| `ff_hot_low_vdd` | 16.19 to 19.89 | 5.45 % | -2.07 / 4.37 | 2.7 to 26.3 |
+| `fs_hot_low_vdd` | 16.19 to 19.47 | 5.00 % | -1.38 / 3.88 | **-48.1 to -30.6** |
+
+At `fs_hot_low_vdd` the input cascodes XP1C and XP4C are out of saturation at the strobe in
+every run (XP1C -37.8 mV and XP4C -33.4 mV without mismatch, while XP1 keeps 54.6 mV). The
+threshold still lies inside the specification's window there, but the compliance that the
+project row `mirror_headroom` holds at the sign-off corners is not met at this crossing. Three
+recorded attempts on the `vcasp` diode missed, so it stays in the pending list
+(`doc/failures/cascode_window_at_fs_hot.md`). Every other crossing keeps every clamp and
+mirror device in saturation, with the least room, 2.7 mV, at `ff_hot_low_vdd` under mismatch.
+The mean offset of the 10 samples at `ff_hot_low_vdd`, -2.07 %, is also outside the 1.5 % that
+the project row `offset_mean` holds at the sign-off corners; no mend was tried for it, and it
+is listed as open. With low resistors at ss and -40 C the threshold shifts by 3.3 % with the
+previous read, the largest history shift seen.
+
+The wake bench was not rerun at the crossings after the clamp, equalise and timer changes. In
+the earlier run on commit a86fabf it gave 399.1 ns at each of the four first crossings, and a
+power-down current of 0.20, 0.59, 0.60 and 0.20 uA.
 
 ## Boot load with a dead bias
 

@@ -12,7 +12,7 @@ itself. The difference currents drive the two nodes of a clocked latch, after th
 comparator of Kaya and Zeki (A High-Speed CMOS Current Comparator Suitable for Algorithmic
 Analog-to-Digital Converters, section 2).
 
-Every figure below comes from the clean-clone CI run of commit 05fd315 (`.ci/run`), except
+Every figure below comes from the clean-clone CI run of commit 6d90d8a (`.ci/run`), except
 the waveform plots, which are single runs of the same decks at tt (`make plots`). Figures
 marked *extracted* were simulated with the drawn column's extraction (devices and wire
 capacitance) and the rest of the macro as schematic, *layout* ones were measured on the
@@ -105,20 +105,32 @@ their matching extremes) and, where stated, 40 mismatch samples at each.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| Read threshold | every corner and mismatch sample | 12.90 | 20.49 | 26.94 | 12 to 32 | kOhm | extracted |
-| Read threshold, no mismatch | every corner, after a blown and after an intact read | 16.91 | 20.33 | 24.17 | 12 to 32 | kOhm | extracted |
-| Threshold offset, sigma | 40 samples at tt | | 3.92 | | at most 5 | % of I_ref | extracted |
-| Threshold offset, sigma | 40 samples at each other corner | 3.53 | | 5.87 | | % of I_ref | extracted |
-| Threshold offset, mean of 40 samples | each corner | -1.66 | -1.08 | +0.82 | | % of I_ref | extracted |
-| Read access, intact fuse | word line to `dout` | 8.69 | 10.19 | 13.66 | at most 20 | ns | extracted |
-| Read access, blown fuse | word line to `dout` | 8.82 | 10.28 | 13.69 | at most 20 | ns | extracted |
+| Read threshold | every corner and mismatch sample | 15.51 | 20.31 | 26.65 | 12 to 32 | kOhm | extracted |
+| Read threshold, no mismatch | every corner, after a blown and after an intact read | 16.73 | 20.33 | 23.91 | 12 to 32 | kOhm | extracted |
+| Read threshold, sigma over mean | 40 samples at each corner | 4.07 | 4.21 | 4.98 | | % | extracted |
+| Threshold offset, sigma | 40 samples at tt | | 3.52 | | at most 5 | % of I_ref | extracted |
+| Threshold offset, sigma | 40 samples at each other corner | 3.50 | | 4.00 | | % of I_ref | extracted |
+| Threshold offset, mean of 40 samples | each corner | -1.29 | -0.85 | +1.06 | | % of I_ref | extracted |
+| Read access, intact fuse | word line to `dout` | 9.87 | 11.58 | 15.60 | at most 20 | ns | extracted |
+| Read access, blown fuse | word line to `dout` | 10.04 | 11.67 | 15.61 | at most 20 | ns | extracted |
 | Wake-up | release of `rst_n` to word 0 in `trim` | 399.1 | 399.1 | 399.1 | at most 500 | ns | extracted |
-| Power-down current | `vdda` and the `ibias` pin | 0.18 | 0.23 | 0.60 | at most 1 | uA | extracted |
-| Boot-load current | `vdda`, all fuses intact, tt | | 1.70 | | at most 6 | mA | extracted |
+| Power-down current | `vdda` and the `ibias` pin | 0.19 | 0.24 | 0.62 | at most 1 | uA | extracted |
+| Boot-load current | `vdda`, all fuses intact, tt | | 1.87 | | at most 6 | mA | extracted |
 | Logic current during a load | typical library, 20 MHz | | 0.58 | | | mA | flow, estimate |
-| Column area | 40.00 x 105.16 um | | 4206.4 | | | um2 | layout |
+| Column area | 40.00 x 107.16 um | | 4286.4 | | | um2 | layout |
 | Logic cell area | sky130_fd_sc_hd | | 15327 | | | um2 | flow |
-| Model threshold against transistors | each corner, magnitude | 1.18 | 1.19 | 2.28 | at most 10 | % | model |
+| Model threshold against transistors | each corner, magnitude | 0.51 | 1.19 | 1.64 | at most 10 | % | model |
+
+The threshold over the 40 mismatch samples of each corner, with the window that the mean
+plus and minus 4.5 sigma spans (a column of 16 needs the window to hold far into the tail):
+
+| Corner | Least, kOhm | Mean, kOhm | Greatest, kOhm | Sigma / mean | Mean - 4.5 sigma, kOhm | Mean + 4.5 sigma, kOhm |
+|---|---|---|---|---|---|---|
+| tt | 18.64 | 20.31 | 22.65 | 4.21 % | 16.46 | 24.16 |
+| ss_cold | 20.33 | 21.78 | 24.44 | 4.25 % | 17.61 | 25.95 |
+| ff_hot | 16.55 | 17.92 | 20.33 | 4.98 % | 13.91 | 21.94 |
+| sf_hot | 22.17 | 24.02 | 26.65 | 4.07 % | 19.62 | 28.43 |
+| fs_cold | 15.51 | 16.84 | 18.84 | 4.25 % | 13.61 | 20.06 |
 
 Typical is the tt corner (the mean of its 40 samples for the threshold). The wake-up time is
 set by the logic's clock cycles, so it is the same at every corner. The offset sigmas and
@@ -160,10 +172,10 @@ without mismatch, from the `model` bench:
 | tt | 20.09 | 20.33 | -1.19 |
 | ss_cold | 22.05 | 21.69 | +1.64 |
 | ff_hot | 17.83 | 18.04 | -1.18 |
-| sf_hot | 23.62 | 24.17 | -2.28 |
-| fs_cold | 16.64 | 16.91 | -1.58 |
+| sf_hot | 23.62 | 23.91 | -1.21 |
+| fs_cold | 16.64 | 16.73 | -0.51 |
 
-The model has no mismatch. The offset sigma above, 3.92 % of the reference current at tt,
+The model has no mismatch. The offset sigma above, 3.52 % of the reference current at tt,
 moves a single cell's threshold by about the same share.
 
 ## Plots

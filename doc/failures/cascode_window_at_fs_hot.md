@@ -22,7 +22,10 @@ Attempts, each on the extracted column with the threshold bench:
 
 The W 3.8 diode would have moved the project row `mirror_headroom` (40 samples at the five
 sign-off corners) below zero at ff_hot, so W 3 L 2 was kept and the crossing stays open in
-the pending list.
+the pending list. With the final column (W 16 L 0.5 clamp, wider equalise, W 3 L 2 diode)
+`make crossings` gives -37.8 mV at fs_hot_low_vdd without mismatch (XP1C -37.8 mV, XP4C
+-33.4 mV, with XP1 at +54.6 mV) and -48.1 to -30.6 mV over 10 samples, at commit 6d90d8a.
+The threshold still lies within 16.19 to 19.47 kOhm in those samples.
 
 Fix still to be made: the window must grow, not move. Lower Vdsat in the input cascodes
 (wider XP1C and XP4C) or a cascode bias that follows the mirror device's own Vsg would widen

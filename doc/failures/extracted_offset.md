@@ -32,3 +32,8 @@ at each corner) is met at four corners and missed at sf_hot. These were its thre
 attempts: the schematic mends (every corner within 0.8 % without mismatch, schematic), the
 mirror-image layout of the twin nets, and the shielded mirror inputs. The row stays open
 with its best figure, -1.66 % at sf_hot.
+
+After the mends for the threshold's margin (a stronger equalise, the clamp pair at W 16,
+L 0.5 and 1.4 ns more integration) the mean offsets over the same 40 samples are -0.85 % at
+tt, +1.06 % at ss_cold, -0.32 % at ff_hot, -1.29 % at sf_hot and -1.05 % at fs_cold (CI run of
+6d90d8a), so `offset_mean` is met at every corner and has left the pending list.

@@ -37,3 +37,8 @@ The precharge sinks, which the compliance mend needs at ff_hot, account for abou
 mirror devices themselves were left at their drawn sizes. A longer L would push the two
 common-centroid rows past the 40 um pitch, and a wider W lowers the mirror's Vsg, which the
 input cascodes need at ff_hot. The row stays open with its best figure.
+
+Later mends for the threshold's margin (a stronger equalise, the clamp pair at W 16, L 0.5 and
+1.4 ns more integration, see the note on the weak equalise at fs_cold) brought the figure to
+3.52 % at tt on the extracted column (CI run of 6d90d8a) and 2.82 % on the schematic
+(`make budget-samples`, same commit), still above 2.40 %.
