@@ -89,9 +89,13 @@ plots: rtl layout
 
 CROSSINGS := ss_cold_typ,ff_hot_low_vdd,ff_hot_rc_high,ss_cold_rc_low,fs_hot_low_vdd
 
+# Both runs go ahead while a row is missed at a crossing, and the target then fails with the
+# first run's status.
 crossings: rtl layout
-	signoff sim benches/crossings.toml access threshold wake --corner $(CROSSINGS) --samples 0 --out build/crossings
-	signoff sim benches/crossings.toml threshold --corner fs_hot_low_vdd,ff_hot_low_vdd --samples 10 --out build/crossings_samples
+	status=0; \
+	signoff sim benches/crossings.toml access threshold wake --corner $(CROSSINGS) --samples 0 --out build/crossings || status=$$?; \
+	signoff sim benches/crossings.toml threshold --corner fs_hot_low_vdd,ff_hot_low_vdd --samples 10 --out build/crossings_samples || status=$$?; \
+	exit $$status
 
 # OFFSET BUDGET
 # Each matched group's share of the threshold's offset, at tt and fs_cold, on the schematic
@@ -102,9 +106,11 @@ crossings: rtl layout
 BUDGET_CORNERS := tt fs_cold
 BUDGET_OUT ?= build/budget
 SAMPLES ?= $(BUDGET_OUT)/samples
-COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null)$(shell git status --porcelain --untracked-files=no 2>/dev/null | grep -q . && echo ' with local changes')
-
+# The commit is recorded when the runs start, so a later report names the runs' own commit.
 budget: layout
+	@mkdir -p $(BUDGET_OUT)
+	{ git rev-parse --short HEAD; git status --porcelain --untracked-files=no | grep -q . && echo ' with local changes'; } \
+		| tr -d '\n' > $(BUDGET_OUT)/commit
 	for corner in $(BUDGET_CORNERS); do \
 		signoff sim benches/budget.toml budget --corner $$corner --schematic -j 1 --out $(BUDGET_OUT)/schematic_$$corner || exit 1; \
 		signoff sim benches/budget.toml budget --corner $$corner -j 1 --out $(BUDGET_OUT)/extracted_$$corner || exit 1; \
@@ -112,11 +118,12 @@ budget: layout
 	$(MAKE) budget-report
 
 budget-report:
+	@test -s $(BUDGET_OUT)/commit || { echo "budget-report: no $(BUDGET_OUT)/commit, run make budget first"; exit 1; }
 	python3 benches/offset_budget.py report \
 		$(foreach corner,$(BUDGET_CORNERS),--schematic $(corner)=$(BUDGET_OUT)/schematic_$(corner)/spec/budget/$(corner)/budget.csv) \
 		$(foreach corner,$(BUDGET_CORNERS),--extracted $(corner)=$(BUDGET_OUT)/extracted_$(corner)/spec/budget/$(corner)/budget.csv) \
 		$(foreach corner,$(BUDGET_CORNERS),$(if $(wildcard $(SAMPLES)_$(corner)/spec/threshold),--samples $(corner)=$(SAMPLES)_$(corner)/spec/threshold)) \
-		--source "the budget runs in $(BUDGET_OUT) at commit $(COMMIT)" --out doc/offset_budget.md
+		--source "the budget runs in $(BUDGET_OUT) at commit $$(cat $(BUDGET_OUT)/commit)" --out doc/offset_budget.md
 
 # signoff sim exits non-zero while a row such as offset_sigma_kept is missed, so its status is
 # not taken here; the report reads every sample's own files and fails on a missing one.

@@ -43,21 +43,25 @@ def assemble(path, header, netlist):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
 
 
-def simulate(path, header, netlist, folder):
-    """Runs a deck in its own folder and returns its log; any ngspice error fails."""
+def run_deck(text, folder, name):
+    """Runs a deck's text in its own folder and returns its log; any ngspice error fails."""
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, "run.sp")
     with open(deck, "w") as handle:
-        handle.write(assemble(path, header, netlist))
+        handle.write(text)
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     with open(os.path.join(folder, "run.log"), "w") as handle:
         handle.write(log)
     errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]
     if result.returncode != 0 or errors:
-        raise ModelError(f"{path}: ngspice ended with {result.returncode}"
+        raise ModelError(f"{name}: ngspice ended with {result.returncode}"
                          + (f", {errors[0].strip()}" if errors else "") + f"; see {folder}/run.log")
     return log
+
+
+def simulate(path, header, netlist, folder):
+    return run_deck(assemble(path, header, netlist), folder, path)
 
 
 # BLOCK FIGURES

@@ -3,7 +3,6 @@ import csv
 import math
 import os
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -294,18 +293,10 @@ def assemble(path, header, netlist, control=()):
 
 
 def simulate(text, folder):
-    os.makedirs(folder, exist_ok=True)
-    deck = os.path.join(folder, "run.sp")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, "run.log"), "w") as handle:
-        handle.write(log)
-    errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        raise BudgetError(f"ngspice ended with {result.returncode}"
-                          + (f", {errors[0].strip()}" if errors else "") + f"; see {folder}/run.log")
+    try:
+        model.run_deck(text, folder, "budget deck")
+    except model.ModelError as error:
+        raise BudgetError(str(error)) from None
 
 
 def flip_point(header, netlist, folder):
