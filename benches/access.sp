@@ -2,6 +2,7 @@
 
 * FUSES OF THE FIRST THREE WORDS
 .param rf0=200k rf1=2k rf2=200k
+.param mode = 0
 .include benches/column_fixture.sp
 
 * dout starts opposite to the first read, so every read makes an edge.

@@ -34,6 +34,13 @@ rwl2 wln2_s wln2 100
 vwlh wlnh_s 0 {vdd}
 rwlh wlnh_s wlnh 100
 
+* READ MODE
+* The deck's mode: 0 normal, 1 margin low, 2 margin high.
+vmlo mlo_s 0 {mode == 1 ? vdd : 0}
+rmlo mlo_s mlo 100
+vmhi mhi_s 0 {mode == 2 ? vdd : 0}
+rmhi mhi_s mhi 100
+
 * MACRO BLOCKS
 xbg 0 ibias pd ib0 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ibt bias_generator
 rib1 vdda ib1 6k $ stands in for 15 column bias inputs near vdda - 0.9 V
@@ -46,10 +53,10 @@ xdr vdda 0 wln16 wlr wordline_driver
 xd3 vdda 0 wlnh wl3 wordline_driver
 
 * COLUMN UNDER TEST
-xcol vdda 0 pd ib0 rd equalise equalise_n sae sae_n wlr bl rl ref_source dout column
+xcol vdda 0 pd ib0 rd equalise equalise_n sae sae_n wlr mlo mhi bl rl ref_source dout column
 * The reference current is read here, outside the column, so a drawn column needs no probe.
 vref_source ref_source 0 0
 xcells 0 wl0 wl1 wl2 wl3 wl3 wl3 wl3 wl3 wl3 wl3 wl3 wl3 wl3 wl3 wl3 wl3 bl rl bitcell_column
 + r0={rf0} r1={rf1} r2={rf2} r3=200k r4=2k r5=200k r6=2k r7=200k r8=2k r9=200k r10=2k r11=200k r12=2k r13=200k r14=2k r15=200k
-xload vdda 0 pd rd equalise equalise_n sae sae_n wlr wl0 wl1 wl2 wl3 wl3 wl3 wl3 wl3 wl3 wl3 wl3 wl3 wl3 wl3 wl3 wl3 column_load
+xload vdda 0 pd rd mlo mhi equalise equalise_n sae sae_n wlr wl0 wl1 wl2 wl3 wl3 wl3 wl3 wl3 wl3 wl3 wl3 wl3 wl3 wl3 wl3 wl3 column_load
 cdout dout 0 20f $ logic input and wire

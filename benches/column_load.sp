@@ -1,4 +1,4 @@
-.subckt column_load vdda vssa pd rd eq eq_n sae sae_n wlr wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
+.subckt column_load vdda vssa pd rd mlo mhi eq eq_n sae sae_n wlr wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 * Gate loads of the 15 columns that a one-column bench leaves out, each as one device of the
 * summed width.
 
@@ -11,6 +11,11 @@ XPD3 vdda pd vdda vdda sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30
 XRD1 vdda rd vdda vdda sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18 $ 15 gates
 XRD2 vssa rd vssa vssa sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18 $ 15 gates
 XRD3 vdda rd vdda vdda sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 15 gates
+
+* MLO AND MHI
+XML vssa mlo vssa vssa sky130_fd_pr__nfet_01v8 w=420 l=0.15 ad=121.8 as=121.8 pd=840.6 ps=840.6 $ 15 gates
+XMH1 vdda mhi vdda vdda sky130_fd_pr__pfet_01v8 w=6.3 l=0.25 ad=1.827 as=1.827 pd=13.18 ps=13.18 $ 15 gates
+XMH2 vssa mhi vssa vssa sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18 $ 15 gates
 
 * EQ AND EQ_N
 XEQ1 vssa eq vssa vssa sky130_fd_pr__nfet_01v8 w=45 l=0.15 ad=13.05 as=13.05 pd=90.58 ps=90.58 $ 45 gates

@@ -17,9 +17,11 @@ vrd rd 0 {vdd}
 vwl wl 0 {vdd}
 va a 0 {v_a}
 vb b 0 {v_b}
+vmlo mlo 0 {mode == 1 ? vdd : 0}
+vmhi mhi 0 {mode == 2 ? vdd : 0}
 
 xbias vdda 0 pd pd_n ib rd bl rl dc dr vclamp vcasp vcm bias_mirror
-xclamp 0 vclamp wl bl rl dc dr 0 bitline_clamp
+xclamp vdda 0 vclamp wl mlo mhi bl rl dc dr 0 bitline_clamp
 xmirror vdda 0 pd_n rd vcasp dc dr a b sc1 sc2 sr1 sr2 sc3 sr3 nc nr difference_mirror
 
 * CELL UNDER TEST

@@ -178,8 +178,8 @@ def run_model(folder, parameter_file, vdd):
 
 
 def transistor_threshold(folder):
-    orders, steps, brackets, final = read_measure.read_steps(os.path.join(folder, "threshold_steps.txt"))
-    return read_measure.flip_points(orders, steps, brackets, final)[1] / 1e3
+    orders, mode, steps, brackets, final = read_measure.read_steps(os.path.join(folder, "threshold_steps.txt"))
+    return read_measure.flip_points(orders, mode, steps, brackets, final)[1] / 1e3
 
 
 def main():

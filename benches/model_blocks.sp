@@ -41,6 +41,8 @@ vwlh wlnh_s 0 {vdd}
 rwlh wlnh_s wlnh 100
 vwla wlna_s 0 0
 rwla wlna_s wlna 100
+vmlo mlo 0 0
+vmhi mhi 0 0
 
 * MACRO BLOCKS
 xbg 0 ibias pd ib0 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ibt bias_generator
@@ -51,7 +53,7 @@ xdh vdda 0 wlnh wl_idle wordline_driver
 * COLUMN
 * The cell side carries no cell: a sink on the bit line sets its current, equal to the
 * reference branch's for the clamp and mirror figures.
-xcol column_vdda 0 pd ib0 rd eq eq_n sae sae_n wlr bl rl ref_source dout column
+xcol column_vdda 0 pd ib0 rd eq eq_n sae sae_n wlr mlo mhi bl rl ref_source dout column
 vref_source ref_source 0 0
 xcells 0 wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle
 + wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle bl rl bitcell_column

@@ -301,8 +301,8 @@ def simulate(text, folder):
 
 def flip_point(header, netlist, folder):
     simulate(assemble("benches/threshold.sp", header, netlist), folder)
-    orders, steps, brackets, final = read_measure.read_steps(os.path.join(folder, "threshold_steps.txt"))
-    return read_measure.flip_points(orders, steps, brackets, final)[1]
+    orders, mode, steps, brackets, final = read_measure.read_steps(os.path.join(folder, "threshold_steps.txt"))
+    return read_measure.flip_points(orders, mode, steps, brackets, final)[1]
 
 
 def control_block(cases, fuse):
@@ -570,8 +570,8 @@ def sample_figures(folder):
     """Flip point and offset of one mismatch sample of the threshold bench, taken from its
     own files as benches/read_measure.py takes them."""
     try:
-        orders, steps, brackets, final = read_measure.read_steps(os.path.join(folder, "threshold_steps.txt"))
-        flip = read_measure.flip_points(orders, steps, brackets, final)[1]
+        orders, mode, steps, brackets, final = read_measure.read_steps(os.path.join(folder, "threshold_steps.txt"))
+        flip = read_measure.flip_points(orders, mode, steps, brackets, final)[1]
         scale, columns = read_measure.read_table(os.path.join(folder, "threshold_final.txt"))
         time = columns[scale]
         supply = read_measure.column(columns, "v(vdda)")

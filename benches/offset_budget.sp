@@ -3,6 +3,7 @@
 * FUSES OF THE FIRST THREE WORDS
 * The fuse under test is set by the control block, which benches/offset_budget.py writes.
 .param rf0=2k rf1=200k rf2=20k
+.param mode = 0
 .include benches/column_fixture.sp
 
 .save v(vdda) v(sentinel) v(dout) v(sae) v(equalise) i(vref_source) @r.xcells.xf2.rbody[i]

@@ -6,6 +6,8 @@ import sys
 TSTOP = 130e-9
 BRACKET = (10e3, 40e3)
 STEPS = 9
+# Read modes: normal, margin low and margin high, and the reference of each against normal
+MODE_SCALE = {0: 1.0, 1: 0.5, 2: 2.0}
 
 # Clamp and mirror devices, with the nets above and below them. Every net is a column port or
 # is labelled in the column's layout, so the figures hold for the extracted column too.
@@ -37,17 +39,19 @@ class MeasureError(Exception):
 
 
 def read_steps(path):
-    """Order count, steps, brackets and the plot of the strobe-figure run, as the deck's echo
-    lines give them."""
+    """Order count, mode, steps, brackets and the plot of the strobe-figure run, as the deck's
+    echo lines give them."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: missing")
-    orders, steps, brackets, final = None, {}, {}, None
+    orders, mode, steps, brackets, final = None, None, {}, {}, None
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             words = line.split()
             try:
                 if words and words[0] == "orders" and len(words) == 2 and orders is None:
                     orders = int(float(words[1]))
+                elif words and words[0] == "mode" and len(words) == 2 and mode is None:
+                    mode = float(words[1])
                 elif words and words[0] == "step" and len(words) == 8:
                     order, k = int(words[1]), int(words[2])
                     if (order, k) in steps:
@@ -64,7 +68,9 @@ def read_steps(path):
                 raise MeasureError(f"{path}:{number}: unreadable line: {line.strip()!r}") from None
     if orders not in (1, 2):
         raise MeasureError(f"{path}: no order count of 1 or 2")
-    return orders, steps, brackets, final
+    if mode not in MODE_SCALE:
+        raise MeasureError(f"{path}: no mode of 0, 1 or 2")
+    return orders, int(mode), steps, brackets, final
 
 
 def check_run(plot, tend, seen, where):
@@ -81,13 +87,13 @@ def reads_blown(step):
     return step["dout"] > step["vdd"] / 2
 
 
-def flip_points(orders, steps, brackets, final):
+def flip_points(orders, mode, steps, brackets, final):
     """Replay each bisection and return its flip point, in ohms, by order."""
     seen, flips = set(), {}
     if any(order > orders for order, _ in steps):
         raise MeasureError(f"steps of more than {orders} order(s)")
     for order in range(1, orders + 1):
-        low, high = BRACKET
+        low, high = (end * MODE_SCALE[mode] for end in BRACKET)
         for k in range(STEPS):
             where = f"order {order} step {k}"
             if (order, k) not in steps:
@@ -231,7 +237,7 @@ def read_vdsat(path):
     return vdsat
 
 
-def schematic_vdsat(folder, r_flip, v_a, v_b):
+def schematic_vdsat(folder, r_flip, v_a, v_b, mode=0):
     """Run the schematic blocks to their operating point at this run's corner, since the
     extracted column has lost its device names."""
     try:
@@ -254,7 +260,7 @@ def schematic_vdsat(folder, r_flip, v_a, v_b):
               f"corners/{process}.spice", f"rescap/res_{rescap}__cap_{rescap}.spice",
               f"rescap/res_{rescap}__cap_{rescap}__lin.spice"]
     lines += [f".include {os.path.join(kit, model)}" for model in models]
-    lines += [f".temp {temp:g}", f".param vdd={vdd:g} r_flip={r_flip:.6g} v_a={v_a:.6g} v_b={v_b:.6g}",
+    lines += [f".temp {temp:g}", f".param vdd={vdd:g} r_flip={r_flip:.6g} v_a={v_a:.6g} v_b={v_b:.6g} mode={mode}",
               f".include {os.path.join(root, 'benches', 'headroom_op.sp')}"]
     deck = os.path.join(folder, "headroom_op.cir")
     with open(deck, "w") as handle:
@@ -279,13 +285,15 @@ def least(values):
     return min(values)
 
 
-def threshold(folder, vdsat=schematic_vdsat, orders_asked=None):
-    orders, steps, brackets, final = read_steps(os.path.join(folder, "threshold_steps.txt"))
+def threshold(folder, vdsat=schematic_vdsat, orders_asked=None, mode_asked=None):
+    orders, mode, steps, brackets, final = read_steps(os.path.join(folder, "threshold_steps.txt"))
     if orders_asked is not None and orders != orders_asked:
         raise MeasureError(f"{orders_asked} order(s) asked for, the deck ran {orders}")
-    flips = flip_points(orders, steps, brackets, final)
+    if mode_asked is not None and mode != mode_asked:
+        raise MeasureError(f"mode {mode_asked} asked for, the deck ran mode {mode}")
+    flips = flip_points(orders, mode, steps, brackets, final)
     state = strobe_state(os.path.join(folder, "threshold_final.txt"))
-    saturation = vdsat(folder, flips[1], state["v_a"], state["v_b"])
+    saturation = vdsat(folder, flips[1], state["v_a"], state["v_b"], mode)
     figures = {"offset_pct": state["offset_pct"],
                "headroom_mv": headroom(state["vds"], saturation) * 1000,
                "vcm_eq_mv": state["vcm_eq_mv"]}
@@ -310,7 +318,9 @@ def main(argv):
         return 2
     try:
         asked = os.environ.get("SIGNOFF_ORDERS")
-        lines = threshold(folder, orders_asked=None if asked is None else int(float(asked)))
+        mode = os.environ.get("SIGNOFF_MODE")
+        lines = threshold(folder, orders_asked=None if asked is None else int(float(asked)),
+                          mode_asked=None if mode is None else int(float(mode)))
     except (MeasureError, ValueError) as error:
         print(f"read_measure: {error}", file=sys.stderr)
         return 1

@@ -2,12 +2,14 @@
 
 * FUSES OF THE FIRST THREE WORDS
 .param rf0=2k rf1=200k rf2=20k
+.param mode = 0
 .include benches/column_fixture.sp
 
 * Order 1 reads intact then blown before the cell under test; orders = 2 repeats the
 * bisection after blown then intact, for the history shift.
 .param orders = 1
 .csparam orders = {orders}
+.csparam mode = {mode}
 
 * Only ports and nets that the column's layout labels, so the extracted column reads alike.
 .save v(vdda) v(sentinel) v(dout) v(sae) v(equalise) v(bl) v(rl) i(vref_source) @r.xcells.xf2.rbody[i]
@@ -18,6 +20,16 @@
 set wr_singlescale
 set wr_vecnames
 echo "orders $&orders" > threshold_steps.txt
+echo "mode $&mode" >> threshold_steps.txt
+
+* The bracket follows the reference: half at margin low, twice at margin high.
+let scale = 1
+if mode = 1
+  let scale = 0.5
+end
+if mode = 2
+  let scale = 2
+end
 
 * BISECTION
 * Each step is a new transient of three reads; the third reads the fuse under test (word 2).
@@ -32,8 +44,8 @@ foreach order 1 2
       alter r.xcells.xf0.rbody = 200e3
       alter r.xcells.xf1.rbody = 2e3
     end
-    let rlo = 10e3
-    let rhi = 40e3
+    let rlo = 10e3*scale
+    let rhi = 40e3*scale
     let k = 0
     while k < 9
       if k = 0

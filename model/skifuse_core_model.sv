@@ -7,6 +7,8 @@ module skifuse_core_model (
     input  real         ibias,  // A, into the pin
     input  logic        pd,
     input  logic        rd,
+    input  logic        mlo,    // margin low, the reference at half its value
+    input  logic        mhi,    // margin high, the reference at twice its value
     input  logic [16:0] wl_n,   // bit 16 is the reference word line
     output logic [15:0] dout,
     output real         i_vdda  // A
@@ -18,6 +20,8 @@ module skifuse_core_model (
     real v_clamp      = 0.19257;     // V, reference clamp source at I_ref
     real dv_clamp     = 0.0;         // V, cell clamp source less reference clamp source at equal currents
     real r_ref        = 20.087e3;    // ohm, reference resistor
+    real r_ref_low    = 10.044e3;    // ohm, reference resistor at margin low
+    real r_ref_high   = 40.171e3;    // ohm, reference resistor at margin high
     real r_access     = 390.8;       // ohm, cell access device at the read current
     real r_access_ref = 390.8;       // ohm, replica access device at the read current
     real i_error_a    = 98.15e-9;    // A, into A with equal mirror inputs, A at the equalise level
@@ -46,7 +50,9 @@ module skifuse_core_model (
     // REFERENCE AND FLIP CURRENTS
     // A gets I_cell - I_ref + i_error_a and B gets I_ref - I_cell + i_error_b, so the latch
     // flips where I_cell = I_ref - (i_error_a - i_error_b) / 2.
-    assign i_reference = v_clamp / (r_ref + r_access_ref);
+    // mlo wins where both are high, as in the reference branch, where its switch shorts the
+    // other's segments.
+    assign i_reference = v_clamp / ((mlo === 1'b1 ? r_ref_low : mhi === 1'b1 ? r_ref_high : r_ref) + r_access_ref);
     assign i_flip      = i_reference - (i_error_a - i_error_b) / 2.0;
 
     function automatic real cell_current(input int column, input logic [15:0] rows);
@@ -109,6 +115,8 @@ module skifuse_core_model (
             if      (name == "v_clamp")      v_clamp      = value;
             else if (name == "dv_clamp")     dv_clamp     = value;
             else if (name == "r_ref")        r_ref        = value;
+            else if (name == "r_ref_low")    r_ref_low    = value;
+            else if (name == "r_ref_high")   r_ref_high   = value;
             else if (name == "r_access")     r_access     = value;
             else if (name == "r_access_ref") r_access_ref = value;
             else if (name == "i_error_a")    i_error_a    = value;

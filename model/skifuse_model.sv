@@ -44,6 +44,8 @@ module skifuse_model (
         .ibias  (ibias),
         .pd     (pd),
         .rd     (rd),
+        .mlo    (1'b0),
+        .mhi    (1'b0),
         .wl_n   (wl_n),
         .dout   (dout),
         .i_vdda (i_vdda)

@@ -1,4 +1,4 @@
-.subckt bitline_clamp vssa vclamp wlr bl rl dc dr ref_source
+.subckt bitline_clamp vdda vssa vclamp wlr mlo mhi bl rl dc dr ref_source
 
 * CLAMP PAIR
 * First matching pair of the threshold: 3 mV of Vgs mismatch is 1.5 % of I_ref at 0.2 V.
@@ -9,6 +9,20 @@ XNC dc vclamp bl vssa sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.5
 XNR dr vclamp rl vssa sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as XNC
 
 * REFERENCE BRANCH
-XRF rl rx vssa sky130_fd_pr__res_high_po_1p41 l=86.0 $ 20 kOhm, the read threshold; wide for matching
+* Three segments of one width, so the margin references hold to the resistor's matching.
+* Normal reads through XRF1 and XRF2, margin low through XRF1 alone, margin high through all
+* three. Each 10 kOhm segment is shortened for the two extra heads, so the normal reference
+* stays at the 20.08 kOhm of one 86 um device.
+XRF1 rl rm1 vssa sky130_fd_pr__res_high_po_1p41 l=42.4 $ 10 kOhm
+XRF2 rm1 rm2 vssa sky130_fd_pr__res_high_po_1p41 l=42.4 $ 10 kOhm
+XRF3 rm2 rx vssa sky130_fd_pr__res_high_po_1p41 l=86.0 $ 20 kOhm
 XNA rx wlr ref_source vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of the cell access device
+
+* MARGIN SWITCHES
+* Every node of the branch sits under 0.2 V, so the switches get the whole supply as
+* gate drive. They sit at the access-device end.
+XSL rm1 mlo rx vssa sky130_fd_pr__nfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ same as XSN
+XSN rm2 mhi_n rx vssa sky130_fd_pr__nfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 33 ohm at sf_hot, 0.17 % of 20 kOhm
+XPH mhi_n mhi vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XNH mhi_n mhi vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 .ends

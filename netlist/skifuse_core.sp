@@ -1,4 +1,4 @@
-.subckt skifuse_core vdda vssa ibias pd rd wl_n0 wl_n1 wl_n2 wl_n3 wl_n4 wl_n5 wl_n6 wl_n7 wl_n8 wl_n9 wl_n10 wl_n11 wl_n12 wl_n13 wl_n14 wl_n15 wl_n16
+.subckt skifuse_core vdda vssa ibias pd rd mlo mhi wl_n0 wl_n1 wl_n2 wl_n3 wl_n4 wl_n5 wl_n6 wl_n7 wl_n8 wl_n9 wl_n10 wl_n11 wl_n12 wl_n13 wl_n14 wl_n15 wl_n16
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 
 * BIAS AND TIMING
@@ -25,27 +25,29 @@ xwl15 vdda vssa wl_n15 wl15 wordline_driver
 xwlr vdda vssa wl_n16 wlr wordline_driver
 
 * READ PATHS
-xcol0 vdda vssa pd ib0 rd eq eq_n sae sae_n wlr bl0 rl0 vssa dout0 column
-xcol1 vdda vssa pd ib1 rd eq eq_n sae sae_n wlr bl1 rl1 vssa dout1 column
-xcol2 vdda vssa pd ib2 rd eq eq_n sae sae_n wlr bl2 rl2 vssa dout2 column
-xcol3 vdda vssa pd ib3 rd eq eq_n sae sae_n wlr bl3 rl3 vssa dout3 column
-xcol4 vdda vssa pd ib4 rd eq eq_n sae sae_n wlr bl4 rl4 vssa dout4 column
-xcol5 vdda vssa pd ib5 rd eq eq_n sae sae_n wlr bl5 rl5 vssa dout5 column
-xcol6 vdda vssa pd ib6 rd eq eq_n sae sae_n wlr bl6 rl6 vssa dout6 column
-xcol7 vdda vssa pd ib7 rd eq eq_n sae sae_n wlr bl7 rl7 vssa dout7 column
-xcol8 vdda vssa pd ib8 rd eq eq_n sae sae_n wlr bl8 rl8 vssa dout8 column
-xcol9 vdda vssa pd ib9 rd eq eq_n sae sae_n wlr bl9 rl9 vssa dout9 column
-xcol10 vdda vssa pd ib10 rd eq eq_n sae sae_n wlr bl10 rl10 vssa dout10 column
-xcol11 vdda vssa pd ib11 rd eq eq_n sae sae_n wlr bl11 rl11 vssa dout11 column
-xcol12 vdda vssa pd ib12 rd eq eq_n sae sae_n wlr bl12 rl12 vssa dout12 column
-xcol13 vdda vssa pd ib13 rd eq eq_n sae sae_n wlr bl13 rl13 vssa dout13 column
-xcol14 vdda vssa pd ib14 rd eq eq_n sae sae_n wlr bl14 rl14 vssa dout14 column
-xcol15 vdda vssa pd ib15 rd eq eq_n sae sae_n wlr bl15 rl15 vssa dout15 column
+xcol0 vdda vssa pd ib0 rd eq eq_n sae sae_n wlr mlo mhi bl0 rl0 vssa dout0 column
+xcol1 vdda vssa pd ib1 rd eq eq_n sae sae_n wlr mlo mhi bl1 rl1 vssa dout1 column
+xcol2 vdda vssa pd ib2 rd eq eq_n sae sae_n wlr mlo mhi bl2 rl2 vssa dout2 column
+xcol3 vdda vssa pd ib3 rd eq eq_n sae sae_n wlr mlo mhi bl3 rl3 vssa dout3 column
+xcol4 vdda vssa pd ib4 rd eq eq_n sae sae_n wlr mlo mhi bl4 rl4 vssa dout4 column
+xcol5 vdda vssa pd ib5 rd eq eq_n sae sae_n wlr mlo mhi bl5 rl5 vssa dout5 column
+xcol6 vdda vssa pd ib6 rd eq eq_n sae sae_n wlr mlo mhi bl6 rl6 vssa dout6 column
+xcol7 vdda vssa pd ib7 rd eq eq_n sae sae_n wlr mlo mhi bl7 rl7 vssa dout7 column
+xcol8 vdda vssa pd ib8 rd eq eq_n sae sae_n wlr mlo mhi bl8 rl8 vssa dout8 column
+xcol9 vdda vssa pd ib9 rd eq eq_n sae sae_n wlr mlo mhi bl9 rl9 vssa dout9 column
+xcol10 vdda vssa pd ib10 rd eq eq_n sae sae_n wlr mlo mhi bl10 rl10 vssa dout10 column
+xcol11 vdda vssa pd ib11 rd eq eq_n sae sae_n wlr mlo mhi bl11 rl11 vssa dout11 column
+xcol12 vdda vssa pd ib12 rd eq eq_n sae sae_n wlr mlo mhi bl12 rl12 vssa dout12 column
+xcol13 vdda vssa pd ib13 rd eq eq_n sae sae_n wlr mlo mhi bl13 rl13 vssa dout13 column
+xcol14 vdda vssa pd ib14 rd eq eq_n sae sae_n wlr mlo mhi bl14 rl14 vssa dout14 column
+xcol15 vdda vssa pd ib15 rd eq eq_n sae sae_n wlr mlo mhi bl15 rl15 vssa dout15 column
 
 * WIRE ESTIMATES
-* pd and rd run across the 16 columns, about 250 um of metal 2.
+* pd, rd, mlo and mhi run across the 16 columns, about 250 um of metal 2.
 cwire_pd pd vssa 60f
 cwire_rd rd vssa 60f
+cwire_mlo mlo vssa 60f
+cwire_mhi mhi vssa 60f
 
 * ARRAY
 xarray vssa wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15

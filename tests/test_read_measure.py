@@ -40,17 +40,18 @@ def levels(margins):
             "v(xcol.nc)": VDSAT + m["xmirror.xn3"], "v(xcol.nr)": VDSAT + m["xmirror.xn6"]}
 
 
-def fixed_vdsat(folder, r_flip, v_a, v_b):
+def fixed_vdsat(folder, r_flip, v_a, v_b, mode=0):
     return {device: VDSAT for device in DEVICES}
 
 
 def write_steps(folder, flip_blown, flip_intact=None, inverted=False, plots=None, tend=130e-9,
-                final_step=None):
+                final_step=None, mode=0, scale=None):
     """The deck's step lines for one order, or two where flip_intact is given."""
     flips = [flip_blown] if flip_intact is None else [flip_blown, flip_intact]
-    lines, plot, final = [f"orders {len(flips)}"], 0, None
+    lines, plot, final = [f"orders {len(flips)}", f"mode {mode}"], 0, None
+    scale = rm.MODE_SCALE[mode] if scale is None else scale
     for order, flip in enumerate(flips, 1):
-        low, high = rm.BRACKET
+        low, high = (end * scale for end in rm.BRACKET)
         for k in range(rm.STEPS):
             r = low if k == 0 else high if k == 1 else math.sqrt(low * high)
             blown = (r > flip) != inverted
@@ -113,10 +114,10 @@ def figures(lines):
     return out
 
 
-def threshold_fails(tmp_path, match, orders_asked=None):
+def threshold_fails(tmp_path, match, orders_asked=None, mode_asked=None):
     """The measure must refuse the run in tmp_path with an error matching match."""
     with pytest.raises(rm.MeasureError, match=match):
-        rm.threshold(str(tmp_path), vdsat=fixed_vdsat, orders_asked=orders_asked)
+        rm.threshold(str(tmp_path), vdsat=fixed_vdsat, orders_asked=orders_asked, mode_asked=mode_asked)
 
 
 def edit_file(path, old, new):
@@ -231,7 +232,7 @@ def test_headroom_uses_each_device_own_vdsat(tmp_path, device):
     write_steps(tmp_path, 23.7e3, 19.2e3)
     write_final(tmp_path, margins={name: 0.2 for name in DEVICES})
 
-    def one_high(folder, r_flip, v_a, v_b):
+    def one_high(folder, r_flip, v_a, v_b, mode=0):
         values = {name: VDSAT for name in DEVICES}
         values[device] = VDSAT + 0.25
         return values
@@ -252,7 +253,7 @@ def test_headroom_covers_the_diode_legs(tmp_path, device):
     high, low = DIODE_LEGS[device]
     vds = nets[high] - (nets[low] if low else 0.0)
 
-    def one_high(folder, r_flip, v_a, v_b):
+    def one_high(folder, r_flip, v_a, v_b, mode=0):
         values = {name: VDSAT for name in DEVICES}
         values[device] = vds + 0.05
         return values
@@ -266,7 +267,7 @@ def test_operating_point_gets_the_flip_point_and_strobe_levels(tmp_path):
     write_final(tmp_path)
     seen = []
 
-    def record(folder, r_flip, v_a, v_b):
+    def record(folder, r_flip, v_a, v_b, mode=0):
         seen.append((r_flip, v_a, v_b))
         return fixed_vdsat(folder, r_flip, v_a, v_b)
 
@@ -361,3 +362,35 @@ def test_strobe_figures_from_another_step_fail(tmp_path):
     write_steps(tmp_path, 23.7e3, final_step=rm.STEPS - 2)
     write_final(tmp_path)
     threshold_fails(tmp_path, "last step")
+
+
+@pytest.mark.parametrize("mode, flip", [(1, 11.3e3), (2, 47.1e3)])
+def test_margin_modes_bisect_their_own_bracket(tmp_path, mode, flip):
+    write_steps(tmp_path, flip, mode=mode)
+    write_final(tmp_path)
+    seen = []
+
+    def record(folder, r_flip, v_a, v_b, mode=0):
+        seen.append(mode)
+        return fixed_vdsat(folder, r_flip, v_a, v_b)
+
+    got = figures(rm.threshold(str(tmp_path), vdsat=record, mode_asked=mode))
+    assert got["r_flip_kohm"][0] == pytest.approx(flip / 1e3, rel=0.011)
+    assert seen == [mode]
+
+
+def test_margin_mode_on_the_normal_bracket_fails(tmp_path):
+    # a deck that runs margin high without widening its bracket
+    write_steps(tmp_path, 30e3, mode=2, scale=1.0)
+    write_final(tmp_path)
+    threshold_fails(tmp_path, "bisection expects")
+
+
+def test_mode_must_be_the_one_asked_and_present(tmp_path):
+    write_steps(tmp_path, 11.3e3, mode=1)
+    write_final(tmp_path)
+    threshold_fails(tmp_path, "asked", mode_asked=2)
+    edit_file(tmp_path / "threshold_steps.txt", "mode 1\n", "mode 3\n")
+    threshold_fails(tmp_path, "no mode")
+    edit_file(tmp_path / "threshold_steps.txt", "mode 3\n", "")
+    threshold_fails(tmp_path, "no mode")
