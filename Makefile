@@ -1,6 +1,7 @@
 CONFIG := signoff/skifuse.toml
 CORNER ?= tt
-PDK_ROOT ?= /opt/pdk
+# The kit comes from the environment, and only targets that use it stop without it.
+KIT_ROOT = $(or $(PDK_ROOT),$(error PDK_ROOT is not set; it must name the folder that holds sky130A))
 
 .PHONY: all rtl model model-verilator generated check-generated test boot sim signoff layout layout-plot plots crossings budget budget-report budget-samples clean
 
@@ -63,7 +64,7 @@ signoff: rtl layout
 # LAYOUT
 
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/column.tcl
+	magic -dnull -noconsole -rcfile $(KIT_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/column.tcl
 
 # The committed picture of the column for the README
 layout-plot: layout

@@ -1,10 +1,10 @@
 * STANDARD CELLS
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.subckt logic_if vccd vssd pd_d rd_d
+.subckt logic_if vccd vssd pd_d rd_d mlo_d mhi_d
 + wl_n_d0 wl_n_d1 wl_n_d2 wl_n_d3 wl_n_d4 wl_n_d5 wl_n_d6 wl_n_d7 wl_n_d8
 + wl_n_d9 wl_n_d10 wl_n_d11 wl_n_d12 wl_n_d13 wl_n_d14 wl_n_d15 wl_n_d16
-+ pd rd
++ pd rd mlo mhi
 + wl_n0 wl_n1 wl_n2 wl_n3 wl_n4 wl_n5 wl_n6 wl_n7 wl_n8
 + wl_n9 wl_n10 wl_n11 wl_n12 wl_n13 wl_n14 wl_n15 wl_n16
 
@@ -12,6 +12,11 @@
 * 16 column loads and the bus wire, about 0.2 pF each
 xpd pd_d vssd vssd vccd vccd pd sky130_fd_sc_hd__buf_4
 xrd rd_d vssd vssd vccd vccd rd sky130_fd_sc_hd__buf_4
+
+* MARGIN MODE
+* 16 reference switches of W 28 and the bus wire, about 0.8 pF on mlo
+xmlo mlo_d vssd vssd vccd vccd mlo sky130_fd_sc_hd__buf_4
+xmhi mhi_d vssd vssd vccd vccd mhi sky130_fd_sc_hd__buf_2
 
 * WORD LINES
 * one driver input and its wire, about 55 fF each

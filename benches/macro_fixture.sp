@@ -26,6 +26,10 @@ vrst rst_s 0 pwl(0 0 {t_release} 0 {t_release + 0.5n} {vdd})
 rrst rst_s rst_n 50
 vload load_s 0 0
 rload load_s load 50
+vmargin0 margin0_s 0 0
+rmargin0 margin0_s margin0 50
+vmargin1 margin1_s 0 0
+rmargin1 margin1_s margin1 50
 
 * RADIO BIAS SOURCE
 * The radio sources 10 uA into ibias while busy is high and stops it in sleep.
@@ -39,20 +43,21 @@ ribias vrad ibias 100meg
 * BRIDGES
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p
-abridge_in [clk rst_n load dout_a0 dout_a1 dout_a2 dout_a3 dout_a4 dout_a5 dout_a6 dout_a7
+abridge_in [clk rst_n load margin0 margin1 dout_a0 dout_a1 dout_a2 dout_a3 dout_a4 dout_a5 dout_a6 dout_a7
 + dout_a8 dout_a9 dout_a10 dout_a11 dout_a12 dout_a13 dout_a14 dout_a15] [clk_q rst_n_q
-+ load_q dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12
++ load_q margin0_q margin1_q dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12
 + dout13 dout14 dout15] to_digital
-abridge_out [busy pd_q rd_q wl_n_q0 wl_n_q1 wl_n_q2 wl_n_q3 wl_n_q4 wl_n_q5 wl_n_q6 wl_n_q7
+abridge_out [busy pd_q rd_q mlo_q mhi_q wl_n_q0 wl_n_q1 wl_n_q2 wl_n_q3 wl_n_q4 wl_n_q5 wl_n_q6 wl_n_q7
 + wl_n_q8 wl_n_q9 wl_n_q10 wl_n_q11 wl_n_q12 wl_n_q13 wl_n_q14 wl_n_q15 wl_n_q16] [busy_a
-+ pd_d rd_d wl_n_d0 wl_n_d1 wl_n_d2 wl_n_d3 wl_n_d4 wl_n_d5 wl_n_d6 wl_n_d7 wl_n_d8 wl_n_d9
++ pd_d rd_d mlo_d mhi_d wl_n_d0 wl_n_d1 wl_n_d2 wl_n_d3 wl_n_d4 wl_n_d5 wl_n_d6 wl_n_d7 wl_n_d8 wl_n_d9
 + wl_n_d10 wl_n_d11 wl_n_d12 wl_n_d13 wl_n_d14 wl_n_d15 wl_n_d16] to_analog
 
 * LOGIC
 * Port order follows skifuse_cosim, most significant bit first.
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/skifuse_cosim.vvp"] delay=10p
-alogic [dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3
-+ dout2 dout1 dout0 load_q rst_n_q clk_q] [valid busy pd_q rd_q wl_n_q16 wl_n_q15 wl_n_q14
+alogic [margin1_q margin0_q dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6
++ dout5 dout4 dout3 dout2 dout1 dout0 load_q rst_n_q clk_q] [margin_q1 margin_q0 margin_fail
++ mhi_q mlo_q valid busy pd_q rd_q wl_n_q16 wl_n_q15 wl_n_q14
 + wl_n_q13 wl_n_q12 wl_n_q11 wl_n_q10 wl_n_q9 wl_n_q8 wl_n_q7 wl_n_q6 wl_n_q5 wl_n_q4
 + wl_n_q3 wl_n_q2 wl_n_q1 wl_n_q0 trim255 trim254 trim253 trim252 trim251 trim250 trim249
 + trim248 trim247 trim246 trim245 trim244 trim243 trim242 trim241 trim240 trim239 trim238
@@ -79,11 +84,11 @@ alogic [dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 
 + trim1 trim0] logic
 
 * STANDARD-CELL DRIVERS AND CORE
-xif vccd 0 pd_d rd_d wl_n_d0 wl_n_d1 wl_n_d2 wl_n_d3 wl_n_d4 wl_n_d5 wl_n_d6 wl_n_d7 wl_n_d8
-+ wl_n_d9 wl_n_d10 wl_n_d11 wl_n_d12 wl_n_d13 wl_n_d14 wl_n_d15 wl_n_d16 pd rd wl_n0 wl_n1
+xif vccd 0 pd_d rd_d mlo_d mhi_d wl_n_d0 wl_n_d1 wl_n_d2 wl_n_d3 wl_n_d4 wl_n_d5 wl_n_d6 wl_n_d7 wl_n_d8
++ wl_n_d9 wl_n_d10 wl_n_d11 wl_n_d12 wl_n_d13 wl_n_d14 wl_n_d15 wl_n_d16 pd rd mlo mhi wl_n0 wl_n1
 + wl_n2 wl_n3 wl_n4 wl_n5 wl_n6 wl_n7 wl_n8 wl_n9 wl_n10 wl_n11 wl_n12 wl_n13 wl_n14 wl_n15
 + wl_n16 logic_if
-xcore vdda 0 ibias pd rd wl_n0 wl_n1 wl_n2 wl_n3 wl_n4 wl_n5 wl_n6 wl_n7 wl_n8 wl_n9 wl_n10
+xcore vdda 0 ibias pd rd mlo mhi wl_n0 wl_n1 wl_n2 wl_n3 wl_n4 wl_n5 wl_n6 wl_n7 wl_n8 wl_n9 wl_n10
 + wl_n11 wl_n12 wl_n13 wl_n14 wl_n15 wl_n16 dout_a0 dout_a1 dout_a2 dout_a3 dout_a4 dout_a5
 + dout_a6 dout_a7 dout_a8 dout_a9 dout_a10 dout_a11 dout_a12 dout_a13 dout_a14 dout_a15
 + skifuse_core

@@ -10,7 +10,6 @@ import model  # noqa: E402
 import read_measure  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined", "continuous")
 
 NETS = "dc,dr,sc1,sc2,sr1,sr2,a,b,bl,rl,xmirror.sc3,xmirror.sr3,xmirror.nc,xmirror.nr"
 GATE_STEP = 2e-3          # V, about one sigma of the matched devices
@@ -34,7 +33,7 @@ GROUPS = [
     ("Latch NMOS XNA/XNB", [("sense_latch", "XNA"), ("sense_latch", "XNB")]),
     ("Latch PMOS XPA/XPB", [("sense_latch", "XPA"), ("sense_latch", "XPB")]),
     ("Access devices", [("bitline_clamp", "XNA"), ("bitcell_column", "xm2")]),
-    ("Reference resistor XRF", [("bitline_clamp", "XRF")]),
+    ("Reference resistors XRF1, XRF2", [("bitline_clamp", "XRF1"), ("bitline_clamp", "XRF2")]),
 ]
 
 # The cross-coupled pair carries no current until sae rises, so its mismatch never shows in
@@ -57,8 +56,15 @@ class BudgetError(Exception):
 
 # KIT MISMATCH
 
-def kit_constants(kit=KIT):
+def kit_folder():
+    if not os.environ.get("PDK_ROOT"):
+        raise BudgetError("PDK_ROOT is not set; it must name the folder that holds sky130A")
+    return os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "continuous")
+
+
+def kit_constants(kit=None):
     """Mismatch constants of models_global.spice and the resistor's nominal sheet values."""
+    kit = kit or kit_folder()
     constants = {}
     path = os.path.join(kit, "models_global.spice")
     if not os.path.isfile(path):
@@ -84,8 +90,9 @@ def kit_constants(kit=KIT):
     return constants
 
 
-def check_kit_expressions(kit=KIT):
+def check_kit_expressions(kit=None):
     """The sigma below follows the kit's delvto; stop if the kit's expression has changed."""
+    kit = kit or kit_folder()
     path = os.path.join(kit, "models_fet.spice")
     if not os.path.isfile(path):
         raise BudgetError(f"{path}: missing")

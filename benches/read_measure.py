@@ -249,7 +249,9 @@ def schematic_vdsat(folder, r_flip, v_a, v_b, mode=0):
             raise KeyError("SIGNOFF_CAP")
     except (KeyError, ValueError) as error:
         raise MeasureError(f"no corner for the operating point: {error}") from None
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
+    if not os.environ.get("PDK_ROOT"):
+        raise MeasureError("PDK_ROOT is not set; it must name the folder that holds sky130A")
+    kit = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined")
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     lines = ["* Skifuse mirror compliance: schematic operating point",
              ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]

@@ -2,7 +2,9 @@
 import os
 import pya
 
-LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
+if not os.environ.get("PDK_ROOT"):
+    raise SystemExit("plot_layout.py: PDK_ROOT is not set; it must name the folder that holds sky130A")
+LYP = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 
 view = pya.LayoutView()
 view.set_config("background-color", "#ffffff")

@@ -20,9 +20,13 @@ XNA rx wlr ref_source vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 
 * MARGIN SWITCHES
 * Every node of the branch sits under 0.2 V, so the switches get the whole supply as
-* gate drive. They sit at the access-device end.
-XSL rm1 mlo rx vssa sky130_fd_pr__nfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ same as XSN
-XSN rm2 mhi_n rx vssa sky130_fd_pr__nfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 33 ohm at sf_hot, 0.17 % of 20 kOhm
+* gate drive. They sit at the access-device end. rm1 and rm2 float up to the clamp level
+* between reads, and at margin high their charge drains through the branch during the
+* read and raises the threshold by about 0.3 % per fF, so their junctions are kept small.
+XSL rm1 mlo rx vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.2 kOhm, only in series with the margin-low 10 kOhm
+XSN rm2 mhi_n rx vssa sky130_fd_pr__nfet_01v8 w=28 l=0.15 ad=4.06 as=8.12 pd=14.58 ps=29.16 $ 33 ohm at sf_hot, 0.17 % of 20 kOhm; two fingers, rm2 on the shared drain
+
+* NORMAL-MODE GATE
 XPH mhi_n mhi vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XNH mhi_n mhi vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 .ends
