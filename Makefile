@@ -55,8 +55,9 @@ test: rtl check-generated
 boot: rtl layout
 	signoff sim $(CONFIG) boot --corner $(CORNER) --at pattern=0
 
+# MODE=1 reads at margin low and MODE=2 at margin high, for the benches that take a mode.
 sim: rtl layout
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 $(if $(MODE),--at mode=$(MODE))
 
 signoff: rtl layout
 	signoff run $(CONFIG)
@@ -94,7 +95,7 @@ CROSSINGS := ss_cold_typ,ff_hot_low_vdd,ff_hot_rc_high,ss_cold_rc_low,fs_hot_low
 # first run's status.
 crossings: rtl layout
 	status=0; \
-	signoff sim benches/crossings.toml access threshold wake --corner $(CROSSINGS) --samples 0 --out build/crossings || status=$$?; \
+	signoff sim benches/crossings.toml access threshold modes wake --corner $(CROSSINGS) --samples 0 --out build/crossings || status=$$?; \
 	signoff sim benches/crossings.toml threshold --corner fs_hot_low_vdd,ff_hot_low_vdd --samples 10 --out build/crossings_samples || status=$$?; \
 	exit $$status
 

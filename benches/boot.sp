@@ -4,8 +4,9 @@
 
 .save v(vdda) v(sentinel) v(pd) i(vsup) v(xcore.sae) @m.xcore.xbias.xout0.msky130_fd_pr__nfet_01v8[id]
 * A 1 ns step limit and a relative tolerance of 1 % give the same figures as 0.2 ns and the
-* default tolerance within 0.1 % at tt, in under half the time.
-.option reltol=1e-2
+* default tolerance within 0.1 % at tt, in under half the time. KLU then gives the figures
+* of the default sparse solver to 0.001 % at tt (boot pattern 2, wake) in 60 % of its CPU time.
+.option reltol=1e-2 klu
 .tran 1n 1300n
 
 .control

@@ -6,8 +6,9 @@ cases through it at the worst corner with real loads. Each row below is a case
 that failed on the architecture as first written, the fix that the circuit now
 carries, and the test or run that covers it. Rows C1 and C2 came from a second
 reading of the architecture and its specification, rows R10 to R14 from a review of
-the layout, model and budget plan after the first schematic had landed, and R15 from a
-review of the threshold-margin work that followed the signed-off column.
+the layout, model and budget plan after the first schematic had landed, R15 from a
+review of the threshold-margin work that followed the signed-off column, and R16 and R19
+from the review of the margin-read modes.
 
 .. list-table::
    :header-rows: 1
@@ -162,8 +163,9 @@ review of the threshold-margin work that followed the signed-off column.
        segments gains about 4 % from its extra heads, which LVS does not see.
      - medium
      - Two common-centroid rows of mirror devices in a 40 um pitch. Each poly
-       resistor is one serpentine device from the kit's generator, whose
-       extracted length equals the schematic's.
+       resistor, and each segment of the reference branch, is one device from
+       the kit's generator, whose extracted length equals the schematic's, and
+       the schematic carries every head that the layout has.
      - ``column.area_um2`` in the analog configuration; ``threshold`` on the
        extracted column.
    * - R15
@@ -184,3 +186,33 @@ review of the threshold-margin work that followed the signed-off column.
        size against 4.12 % with the six mirror devices at W 11.32, L 2.83 (twice
        the area), threshold sigma over mean 4.08 % against 5.67 %, paired
        correlation 0.85. Project row ``threshold_spread``.
+   * - R16
+     - A margin load that wrote ``trim`` would change the live trim of a
+       running radio. A field self-check at margin low would flip a 13 kOhm
+       fuse that reads 0 in normal mode to 1 in the synthesizer or receiver
+       trim, and ``valid`` would drop until a normal reload, so the check
+       would disturb exactly the bits it is there to find.
+     - medium
+     - A margin load is a verify. Each word read at the margin level is
+       compared with the word already in ``trim``, any difference sets the
+       sticky ``margin_fail``, ``margin_q`` names the mode checked, and
+       ``trim`` and ``valid`` are left alone. A verify request while ``valid``
+       is low is ignored, and the boot load after reset is always normal.
+     - ``logic_bench``: a margin-low verify with one fuse at 13 kOhm (``trim``
+       unchanged at every edge, ``valid`` high throughout, ``margin_fail``
+       set), a margin-high verify of 2 and 200 kOhm fuses (no fail), and the
+       planted fault ``verify_captures_into_trim``.
+   * - R19
+     - The margin rows would take CI past its 200 CPU minutes: 10 samples in
+       two modes at five corners, the model's margin thresholds and a
+       whole-macro load in three modes add about 54 CPU minutes to 158.
+     - high
+     - The margin windows take 10 samples only at the corners that bound them
+       (fs_cold holds the lowest thresholds, sf_hot the highest) and run
+       without mismatch at the other three. The three-mode reads of 8, 13, 30
+       and 50 kOhm run on the one-column fixture, and the verify sequence in
+       the Icarus bench. The whole-macro decks use the KLU solver, which gave
+       the same figures at tt in 59 % of the CPU time.
+     - Rows ``threshold_margin_low``, ``threshold_margin_high`` and their
+       ``_corners`` rows, ``mode_reads``, and the CPU time of each bench summed
+       in the README after the clean-clone CI run.
