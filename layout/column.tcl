@@ -48,14 +48,16 @@ proc draw_column {blocks} {
         bl 0 rl 1 ref_source 2 ib 3 vclamp 4 dc 5 dr 6 pd_n 7 vcasp 8 vcm 9
         sc1 10 sc2 11 sr1 12 sr2 13 a 14 b 15 dout 16
         pd 17 rd 18 wlr 19 eq 20 eq_n 21 sae 22 sae_n 23
-        nr 24 nc 1 sc3 4 sr3 21
+        nr 24 nc 1 sc3 4 sr3 21 mhi 25 mlo 20
     }
     # The frame has room for tracks 0 to 25, and only 24 and 25 were free. nr takes 24; nc,
     # sc3 and sr3, whose pads mirror those of their twins, share the numbers of tracks that
     # end below the difference mirror (rl, vclamp) or start above it (eq_n). Each of the four
-    # has a single pad, in the difference mirror.
+    # has a single pad, in the difference mirror. mhi takes 25, and mlo shares 20 with eq,
+    # whose single pad is in the sense latch; both run up from the foot of the column to a
+    # single pad in the bitline clamp.
     set controls {pd rd wlr eq eq_n sae sae_n}
-    set bottom_pins {bl rl ref_source ib}
+    set bottom_pins {bl rl ref_source ib mlo mhi}
     set top_pins {dout}
     set probes {sc1 sc2 sr1 sr2 sc3 sr3 nc nr dc dr a b}  ;# internal nets that the testbenches probe
     set width 40.0
