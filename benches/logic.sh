@@ -2,7 +2,7 @@
 set -euo pipefail
 
 run=${SIGNOFF_DIR:?logic.sh: set SIGNOFF_DIR to the run folder}
-cells=${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+cells=${PDK_ROOT:?logic.sh: set PDK_ROOT to the folder that holds sky130A}/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 mkdir -p "$run"
 
 fail() {

@@ -11,7 +11,8 @@ module model_threshold;
 
     real          vdda = 1.8, vssa = 0.0, vccd = 1.8, vssd = 0.0, ibias, i_vdda;
     logic         clk = 1'b0, rst_n = 1'b0, load = 1'b0;
-    logic         busy, valid;
+    logic [1:0]   margin = 2'b00, margin_q;
+    logic         busy, valid, margin_fail;
     logic [255:0] trim;
     real          low, high, middle, equation;
 

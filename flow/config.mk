@@ -1,3 +1,7 @@
+ifeq ($(PDK_ROOT),)
+$(error set PDK_ROOT to the folder that holds sky130A)
+endif
+
 PROJECT_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 KIT_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
@@ -16,7 +20,11 @@ export SLOW_LIB_FILES = $(KIT_LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN
+# The die keeps 2 um around the core. With the default 1 um, a met4 stripe
+# at the core's right edge put its via pads on met3 within spacing of the pins
+# there and their access wires, and the router was left with 18 violations.
 export CORE_UTILIZATION = 40
+export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.60
 
 # REPAIR

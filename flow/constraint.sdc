@@ -19,14 +19,16 @@ set_load 0.01 [all_outputs]
 set_input_delay -clock rd -max 20 [get_ports dout*]
 set_input_delay -clock rd -min 0 [get_ports dout*]
 
-# rst_n and load are false paths rather than delays to a clock, because both
-# are asynchronous and enter through two-flop synchronisers. rst_n also clears
-# the word flops and the gate latch directly, which is safe because busy stays
-# low until the synchronised reset is released, so rd cannot pulse.
-set_false_path -from [get_ports {rst_n load}]
+# rst_n, load and margin are false paths rather than delays to a clock,
+# because all three are asynchronous and enter through two-flop synchronisers;
+# margin's flops run in step with load's. rst_n also clears the word flops and
+# the gate latch directly, which is safe because busy stays low until the
+# synchronised reset is released, so rd cannot pulse.
+set_false_path -from [get_ports {rst_n load margin[0] margin[1]}]
 
 # OUTPUTS
-set outputs [get_ports {pd wl_n* busy valid trim*}]
+# mlo and mhi drive the reference switches and change with pd.
+set outputs [get_ports {pd mlo mhi wl_n* busy valid margin_fail margin_q* trim*}]
 set_output_delay -clock clk -max 10 $outputs
 set_output_delay -clock clk -min 0 $outputs
 

@@ -3,8 +3,8 @@ set -euo pipefail
 
 flow=$(cd "$(dirname "$0")" && pwd -P)
 root=$(dirname "$flow")
-export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
-flow_home=${FLOW_HOME:-/opt/orfs/flow}
+export PDK_ROOT=${PDK_ROOT:?run.sh: set PDK_ROOT to the folder that holds sky130A}
+flow_home=${FLOW_HOME:?run.sh: set FLOW_HOME to the flow folder of OpenROAD-flow-scripts}
 
 stage=all
 if [ "${1:-}" = synth ]; then
@@ -18,7 +18,8 @@ if [ -z "$work" ]; then
 fi
 work=$(realpath -m "$work")
 case "$work/" in
-  /opt/*) echo "run.sh: $work is under /opt" >&2; exit 2 ;;
+  "$(realpath -m "$PDK_ROOT")/"* | "$(realpath -m "$flow_home")/"*)
+    echo "run.sh: $work is inside the kit or the flow" >&2; exit 2 ;;
   "$root/build/"*) ;;
   "$root/"*) echo "run.sh: inside the source tree only build/ takes flow runs" >&2; exit 2 ;;
 esac

@@ -11,13 +11,16 @@ module skifuse_model (
     input  logic         clk,
     input  logic         rst_n,
     input  logic         load,
+    input  logic [1:0]   margin,
     output logic         busy,
     output logic         valid,
+    output logic         margin_fail,
+    output logic [1:0]   margin_q,
     output logic [255:0] trim,
     output real          i_vdda  // A, drawn from vdda
 );
 
-    logic        pd, rd;
+    logic        pd, rd, mlo, mhi;
     logic [16:0] wl_n;
     logic [15:0] dout;
     real         v_analog, v_logic;
@@ -27,16 +30,21 @@ module skifuse_model (
     assign v_logic  = vccd - vssd;
 
     skifuse_logic sequencer (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .load  (load),
-        .dout  (dout),
-        .pd    (pd),
-        .rd    (rd),
-        .wl_n  (wl_n),
-        .busy  (busy),
-        .valid (valid),
-        .trim  (trim)
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .load        (load),
+        .margin      (margin),
+        .dout        (dout),
+        .pd          (pd),
+        .rd          (rd),
+        .wl_n        (wl_n),
+        .mlo         (mlo),
+        .mhi         (mhi),
+        .busy        (busy),
+        .valid       (valid),
+        .margin_fail (margin_fail),
+        .margin_q    (margin_q),
+        .trim        (trim)
     );
 
     skifuse_core_model core (
@@ -44,8 +52,8 @@ module skifuse_model (
         .ibias  (ibias),
         .pd     (pd),
         .rd     (rd),
-        .mlo    (1'b0),
-        .mhi    (1'b0),
+        .mlo    (mlo),
+        .mhi    (mhi),
         .wl_n   (wl_n),
         .dout   (dout),
         .i_vdda (i_vdda)

@@ -207,33 +207,81 @@ the logic or the `ibias` pin. The wake bench's transient gives 0.24 uA in power-
 ## Logic
 
 `rtl/skifuse_logic.sv` holds the request synchronisers, the sequencer, the latch-based
-clock gate that makes `rd` and the 256-bit shadow register. Three benches check it.
+clock gate that makes `rd`, the margin verify and the 256-bit shadow register.
 
-- `logic`: `benches/logic_tb.sv` runs the logic around the model in Icarus with nine named
-  checks: boot after reset, a `load` request, a request during a load (ignored), reset
-  during a load, a distinct word at each address, a pseudo-random pattern with a fixed
-  seed, marginal fuses 2 % on either side of the model's threshold, the `busy`, `valid`
-  and `pd` sequences, and the wake-up from a `load` request swept over the clock phase in
-  1 ns steps (worst 399.5 ns, with the request 0.5 ns after a rising edge). It prints the
-  number of failed checks and lists them.
-- The reset test (`benches/logic_reset_tb.sv`) asserts reset with every input driven and
-  counts output bits that are ever x or z, on the RTL and on the flow's synthesised netlist
-  with the kit's cell models. It runs inside the `logic` bench.
+A request is a rising edge of `load`, two flip-flops after the pin, that finds `busy` low;
+`load` held high gives one sequence. `margin` passes two flip-flops in step with `load` and
+is taken with the request, so a change during a sequence has no effect:
+
+| `margin` | Sequence | Reference | `mlo`, `mhi` while `busy` | `trim`, `valid` |
+|---|---|---|---|---|
+| 00 or 11 | load | 20 kOhm | 0, 0 | `valid` falls; `trim` takes the 16 words |
+| 01 | verify at margin low | 10 kOhm | 1, 0 | both held; each word read is compared with `trim` |
+| 10 | verify at margin high | 40 kOhm | 0, 1 | both held; each word read is compared with `trim` |
+
+Any difference in a verify sets `margin_fail`, which holds until the next load or verify
+starts; `margin_q` holds the mode of the last verify. Reset clears both. The boot load after
+reset is always a load, whatever `margin` holds, and a verify request while `valid` is low
+is dropped. `mlo` and `mhi` are flip-flops that change on the same edges as `pd`, so both
+are low in power-down. In simulation an unknown `dout` in a verify makes `margin_fail`
+unknown rather than 0, so a read outside its defined conditions cannot pass unseen.
+
+Three benches check the logic.
+
+- `logic`: `benches/logic_tb.sv` runs the logic around the model in Icarus with 19 named
+  checks, listed below. It prints the comparisons made by each and the number of named
+  checks that failed, and lists those.
+- The reset test (`benches/logic_reset_tb.sv`) asserts reset with every input driven, and
+  `load` and `margin` toggling off the clock grid, and counts output bits that are ever x
+  or z, on the RTL and on the flow's synthesised netlist with the kit's cell models. It
+  stops with an error unless both modes of verify ran after the release. It runs inside the
+  `logic` bench.
 - `flow`: `flow/run.sh` runs the kit's stock OpenROAD flow on `skifuse_logic` for
   sky130hd at 20 MHz with the ss_n40C_1v60 and ff_n40C_1v95 libraries, then times the
   routed design one library at a time with 5 % early and late derates. `rd` is a
   combinational generated clock on its port, because synthesis merges the gate's AND into
-  the word decode.
+  the word decode. `margin`, like `load` and `rst_n`, is a false path into its
+  synchroniser; `mlo`, `mhi`, `margin_fail` and `margin_q` have the output delays of `pd`.
 
-Flow figures of the CI run of 6d90d8a:
+| Check | What it covers |
+|---|---|
+| `boot_after_reset` | reset values, then one load on the third edge after the release |
+| `load_request` | one load for one request |
+| `request_during_load` | requests 2, 9 and 16 cycles into a load ignored |
+| `reset_during_load` | reset values mid-load, then a boot load |
+| `distinct_words` | a distinct word at each address |
+| `random_pattern` | four pseudo-random patterns with a fixed seed, resistances drawn too |
+| `marginal_fuses` | a checkerboard 2 % either side of the model's threshold, and its inverse |
+| `busy_valid_sequence` | at every change: `pd` the inverse of `busy`, `rd` only while `busy`, `valid` low through a load and high through a verify, 20-cycle sequences |
+| `wake_up` | request to word 0 in `trim` over 50 clock phases, at most 500 ns (worst 399.5 ns, with the request 0.5 ns after a rising edge) |
+| `verify_margin_low` | a load, then a verify at margin low with one fuse at 13 kOhm: `trim` unchanged at every edge, `valid` high throughout, `margin_fail` 1, `margin_q` 01 |
+| `verify_margin_high_pass` | the next load clears `margin_fail` and keeps `margin_q`; a verify at margin high of 2 and 200 kOhm fuses gives `margin_fail` 0, `margin_q` 10 |
+| `verify_margin_high_fail` | one fuse at 30 kOhm fails at margin high; the next verify, with it at 200 kOhm, clears the failure as it starts |
+| `reserved_margin` | `margin` 11 gives a load |
+| `margin_change_during_load` | `margin` changed twice during a load and during a verify: neither changes mode |
+| `verify_without_valid` | with `valid` forced low, a verify request starts nothing; outside a load `valid` is low only in the cycle in which the boot load starts, so the bench forces it |
+| `margin_thresholds` | each mode's threshold from the model's equations and parameters (10.044 and 40.171 kOhm typical); fuses 2 % inside it pass, and one fuse 2 % across it in each word in turn fails |
+| `load_held` | `load` held high from the request to 60 cycles past the end gives one load, and one verify |
+| `reset_to_normal` | reset with `margin_fail` set and `margin` 01 held: both outputs cleared, the boot load a normal load that reads `trim` normally, the next request a verify |
+| `margin_switches` | at every change: `mlo` and `mhi` low while `pd` is high, and high only in a verify of their mode; one rise for each verify |
+
+Figures of runs of the `logic` and `flow` benches (`signoff sim ... --corner tt`) outside
+CI, on the parent commit cabcd28 with the margin verify added: `failures = 0` and
+`reset_unknown_outputs = 0`, with 0 of 282 output bits unknown on the RTL and on the netlist
+in 5 sequences, 2 of them verifies at margin low and 2 at margin high.
 
 | Figure | Value |
 |---|---|
 | Route violations | 0 |
-| Setup slack, slow / fast library | 7.61 / 12.47 ns |
-| Hold slack, slow / fast library | 0.134 / 0.120 ns |
-| Cell area | 15327 um2 |
-| Power at the typical library, 20 MHz, inputs toggling once in ten cycles | 1.05 mW (estimate) |
+| Setup slack, slow / fast library | 8.63 / 12.88 ns |
+| Hold slack, slow / fast library | 0.179 / 0.151 ns |
+| Cell area | 17631 um2, 15327 um2 without the margin verify (CI run of 6d90d8a) |
+| Die | 181.97 x 181.97 um, 2 um between core and die edge |
+| Power at the typical library, 20 MHz, inputs toggling once in ten cycles | 1.33 mW (estimate) |
+
+The margin verify takes the synthesised area from 10505 to 12668 um2. With the default 1 um between core and die edge, the last met4 stripe of the power grid fell at
+the core's right edge, and the router was left with 18 met3 spacing violations between its
+via pads and the pins there; the flow now keeps 2 um.
 
 The constraints add a hold check on every gate where the gated clock meets the word
 select, so the word lines cannot glitch after the clock tree is built
@@ -284,9 +332,12 @@ In the CI run above, DRC found no errors and LVS matched the column's schematic.
 | `ibias` | input | 10 uA sourced into the pin while `busy` is high |
 | `clk` | input | 20 MHz |
 | `rst_n` | input | asynchronous reset, active low; its release requests a load |
-| `load` | input | a rising edge requests a reload; ignored where its edge, two flip-flops later, finds `busy` high |
+| `load` | input | a rising edge requests a load or a verify; ignored where its edge, two flip-flops later, finds `busy` high |
+| `margin[1:0]` | input | mode of the request: 00 load, 01 verify at margin low (10 kOhm), 10 verify at margin high (40 kOhm), 11 load; steady from a clock cycle before the rise of `load` until `busy` rises |
 | `busy` | output | high from the synchronised request, when the analog part wakes, until it sleeps again |
-| `valid` | output | high once all 256 bits are loaded |
+| `valid` | output | high once all 256 bits are loaded; stays high through a verify |
+| `margin_fail` | output | high after a verify that read any bit differently from `trim`, to be read once `busy` has fallen; cleared as the next load or verify starts, and by reset |
+| `margin_q[1:0]` | output | mode of the last verify, 01 or 10; 00 after reset |
 | `trim[255:0]` | output | word w, bit b at `trim[16*w + b]`; a blown fuse reads 1 |
 
 The radio must stop the `ibias` current while `busy` is low. In power-down the macro holds
