@@ -14,6 +14,14 @@ High-Speed CMOS Current Comparator Suitable for Algorithmic Analog-to-Digital Co
 section 2). The reference branch is a replica of a cell path with its own word line, so
 both sides start each read from the same state.
 
+The reference branch is three res_high_po segments of one width (10, 10 and 20 kOhm), with
+two NMOS switches at its access-device end, so the macro can also read against 10 kOhm
+(margin low) and 40 kOhm (margin high) with ratios held by the resistor's matching. A
+request with `margin` at 01 or 10 is a verify: the array is read in that mode and each word
+is compared with the one already in `trim`, which, like `valid`, stays untouched. A
+difference sets `margin_fail`. After programming, a verify at margin high finds weakly blown
+fuses, and in the field a verify at margin low finds intact fuses that have drifted up.
+
 One column's read path, its five blocks from the bitline clamp to the output latch, is drawn
 in Magic from the kit's device generators (one script a block under `layout/`) and extracted. The benches
 read through that extracted column; the bias generator, timer, word-line drivers and array
@@ -26,13 +34,14 @@ macro's datasheet.
 ## Block diagram
 
 ```
-                 clk rst_n load                          busy valid trim[255:0]
+             clk rst_n load margin[1:0]          busy valid trim[255:0] margin_fail margin_q
                       |                                        ^
               +-------v----------------------------------------+-------+
               | skifuse_logic: request synchroniser, sequencer,        |
-              | shadow register (sky130_fd_sc_hd)                      |
+              | margin verify, shadow register (sky130_fd_sc_hd)       |
               +---+-----------+----------------------------------^-----+
-                  | pd  rd    | wl_n[16:0]                       | dout[15:0]
+                  | pd rd     | wl_n[16:0]                       | dout[15:0]
+                  | mlo mhi   |                                  |
    ibias          v           v                                  |
  ---->+------------------+  +-----------------+                  |
       | bias_generator   |  | wordline_driver |x17               |
@@ -43,9 +52,10 @@ macro's datasheet.
          |      +-----+------+  |         |                      |
          |            | eq sae  |         |                      |
    +-----v------------v---------|---------v------------+         |
-   | column x16 (drawn: 40 x 107.16 um)                |         |
+   | column x16 (drawn: 40 x 117.06 um)                |         |
    |  bias_mirror -> bitline_clamp -> difference_mirror|         |
    |           -> sense_latch -> output_latch ---------+---------+
+   |  reference 10 + 10 + 20 kOhm, switched by mlo, mhi|
    +------------------+--------------------------------+
                       | bl[15:0], rl[15:0]
               +-------v---------------------------+
@@ -303,17 +313,23 @@ the CI run of 6d90d8a.
 
 `make layout` runs `layout/column.tcl` in Magic, which sources the shared helpers
 (`layout/helpers.tcl`) and one script for each block (`layout/bitline_clamp.tcl` and so
-on), stacks the blocks and writes `build/layout/column.gds`. The column is 40.00 x 107.16 um,
-4286.4 um2 (`column.area_um2` of the `skifuse_column` run above), with the five blocks
-stacked from the array side up:
+on), stacks the blocks and writes `build/layout/column.gds`. The column is 40.00 x 117.06 um,
+4682.4 um2 (`column.area_um2` of the `skifuse_column` run named under Results), with the five
+blocks stacked from the array side up:
 
 | Block | From y, um | Drawn as |
 |---|---|---|
-| `bitline_clamp` | 0 | clamp pair D A B B A A B B A D (fingers of W 4, L 0.5) with dummies in a guard ring; the reference resistor one serpentine res_high_po device |
-| `bias_mirror` | 16.60 | column bias input, cascode bias, clamp-gate replica (four fingers like the clamp pair), keep-alive sinks, latch common mode, input precharge and power-down switches |
-| `difference_mirror` | 35.60 | six PMOS mirror devices in two common-centroid rows of six fingers and two dummies, cascodes beside them in the same order, NMOS sinks common-centroid with dummies |
-| `sense_latch` | 80.16 | latch and its switches mirror-symmetric about the line between A and B; the equalise pair and its dummies split in two fingers, one on each side of that line |
-| `output_latch` | 98.21 | set-reset latch gated by `sae` |
+| `bitline_clamp` | 0 | the reference branch as three res_high_po_1p41 segments of one width (XRF3 20 kOhm in three legs, XRF2 and XRF1 10 kOhm in two legs each, stacked with their first heads in line); the margin switches XSL (one finger of W 4) and XSN (seven fingers of W 4) in one guard ring under the replica access device, with the `mhi` inverter over XSN; above them the clamp pair D A B B A A B B A D (fingers of W 4, L 0.5) with dummies in a guard ring |
+| `bias_mirror` | 26.50 | column bias input, cascode bias, clamp-gate replica (four fingers like the clamp pair), keep-alive sinks, latch common mode, input precharge and power-down switches |
+| `difference_mirror` | 45.50 | six PMOS mirror devices in two common-centroid rows of six fingers and two dummies, cascodes beside them in the same order, NMOS sinks common-centroid with dummies |
+| `sense_latch` | 90.06 | latch and its switches mirror-symmetric about the line between A and B; the equalise pair and its dummies split in two fingers, one on each side of that line |
+| `output_latch` | 108.11 | set-reset latch gated by `sae` |
+
+Magic measures each segment's centre line as 42.40, 42.40 and 86.00 um, the lengths of the
+schematic, which carries the heads of all three; the legs are drawn 0.49 um apart, because at
+the generator's 0.48 um no leg length on the grid gives those lengths. `rm1`, `rm2` and `rx`
+are labelled. `mlo` and `mhi` enter at the bottom, like `bl` and `rl`; `mlo` shares the track
+of `eq`, whose only pad is in the sense latch, and `mhi` takes the last free track.
 
 Rails and control lines run across the column, so columns abut at a 40 um pitch. The
 extraction holds the devices and the wire capacitance; wire resistance is not extracted.

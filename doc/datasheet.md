@@ -22,19 +22,22 @@ OpenROAD flow's reports, which are estimates.
 ## Block diagram
 
 ```
-       clk rst_n load                      busy valid trim[255:0]
+       clk rst_n load margin[1:0]          busy valid trim[255:0] margin_fail margin_q[1:0]
             |                                   ^
    +--------v-----------------------------------+-------+
-   | skifuse_logic: synchronisers, sequencer,           |
+   | skifuse_logic: synchronisers, sequencer, verify,   |
    | clock gate, shadow register (sky130_fd_sc_hd)      |
    +---+--------+-------------------------------^-------+
        | pd rd  | wl_n[16:0]                    | dout[15:0]
+       | mlo mhi|                               |
  ibias v        v                               |
  -->[bias_generator] [wordline_driver x17]      |
        |  [sense_timer]   |                     |
    +---v-------v----------v---------------------+---+
-   | 16 columns: bias_mirror, bitline_clamp,         |
-   | difference_mirror, sense_latch, output_latch    |
+   | 16 columns: bias_mirror, bitline_clamp (with    |
+   | the 10 + 10 + 20 kOhm reference and its mode    |
+   | switches), difference_mirror, sense_latch,      |
+   | output_latch                                    |
    +---------------------+---------------------------+
                          | bl[15:0], rl[15:0]
    +---------------------v---------------------------+
@@ -51,10 +54,13 @@ OpenROAD flow's reports, which are estimates.
 | `ibias` | input | 10 uA sourced into the pin while `busy` is high; held at `vssa` in power-down |
 | `clk` | input | 20 MHz |
 | `rst_n` | input | asynchronous reset, active low; its release requests a load |
-| `load` | input | a rising edge requests a reload; ignored where its edge, two flip-flops later, finds `busy` high |
+| `load` | input | a rising edge requests a load or a verify; ignored where its edge, two flip-flops later, finds `busy` high |
+| `margin[1:0]` | input | mode of the request: 00 load, 01 verify at margin low, 10 verify at margin high, 11 load; steady from a clock cycle before the rise of `load` until `busy` rises |
 | `busy` | output | high from the synchronised request until the analog part sleeps again |
-| `valid` | output | high once all 256 bits are loaded, low from the next request |
+| `valid` | output | high once all 256 bits are loaded, low from the next load; held through a verify |
 | `trim[255:0]` | output | word w, bit b at `trim[16*w + b]`; a blown fuse reads 1 |
+| `margin_fail` | output | set by a verify that read any bit unlike `trim`; cleared when the next load or verify starts, and by reset |
+| `margin_q[1:0]` | output | mode of the last verify (01 or 10), 00 after reset |
 
 The radio must stop the `ibias` current while `busy` is low, and must have it at its value
 within the 200 ns bias wait that follows the rise of `busy`.
@@ -67,6 +73,7 @@ within the 200 ns bias wait that follows the rise of `busy`.
 | Power-down, words held | 0 | 1 | 1 | power-down |
 | Bias wait, 4 cycles | 1 | 0 | 0 | awake |
 | Load, 16 cycles | 1 | 0 | 0 | reading |
+| Verify, 4 + 16 cycles | 1 | 1 | 0 | awake, then reading |
 
 A load always reads all 16 words. `trim` keeps its old words until each is overwritten, and
 reset clears it.
