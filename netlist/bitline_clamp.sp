@@ -27,6 +27,9 @@ XSL rm1 mlo rx vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 XSN rm2 mhi_n rx vssa sky130_fd_pr__nfet_01v8 w=28 l=0.15 ad=4.06 as=8.12 pd=14.58 ps=29.16 $ 33 ohm at sf_hot, 0.17 % of 20 kOhm; two fingers, rm2 on the shared drain
 
 * NORMAL-MODE GATE
-XPH mhi_n mhi vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XNH mhi_n mhi vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+* rx and rm2 fall by 0.3 V as each read starts and kick the gate of XSN through its 28 um
+* of overlap. A minimum inverter let mhi_n move with them, which moved a margin-high sample
+* at sf_hot from 53.9 to 64.1 kOhm, so the gate is held firmly.
+XPH mhi_n mhi vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two fingers
+XNH mhi_n mhi vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two fingers
 .ends
