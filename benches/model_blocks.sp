@@ -7,10 +7,7 @@
 .include benches/fuse.sp
 
 * SUPPLY AND BIAS
-* The column has a supply source of its own, so its current is read apart from the rest.
 vsup vdda 0 {vdd}
-vcolumn vdda column_vdda 0
-* The bias is sourced from ground, so the supply current holds none of it.
 iib 0 ibias 10u
 rib1 vdda ib1 6k $ stands in for 15 column bias inputs near vdda - 0.9 V
 
@@ -22,7 +19,7 @@ rsentinel vdda sentinel 1meg
 csentinel sentinel 0 1n
 
 * CONTROL INPUTS
-* Static levels, set from the control block for each state.
+* Static levels of the read state, altered by the control block for the later states.
 vpd pd_s 0 0
 rpd pd_s pd 100
 vrd rd_s 0 {vdd}
@@ -35,7 +32,7 @@ vsae sae_s 0 0
 rsae sae_s sae 100
 vsaen saen_s 0 {vdd}
 rsaen saen_s sae_n 100
-vwlr wln16_s 0 {vdd}
+vwlr wln16_s 0 0
 rwlr wln16_s wln16 100
 vwlh wlnh_s 0 {vdd}
 rwlh wlnh_s wlnh 100
@@ -53,7 +50,7 @@ xdh vdda 0 wlnh wl_idle wordline_driver
 * COLUMN
 * The cell side carries no cell: a sink on the bit line sets its current, equal to the
 * reference branch's for the clamp and mirror figures.
-xcol column_vdda 0 pd ib0 rd eq eq_n sae sae_n wlr mlo mhi bl rl ref_source dout column
+xcol vdda 0 pd ib0 rd eq eq_n sae sae_n wlr mlo mhi bl rl ref_source dout column
 vref_source ref_source 0 0
 xcells 0 wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle
 + wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle bl rl bitcell_column
@@ -79,40 +76,11 @@ raccess_rl access_rl 0 1meg
 .csparam vdd = {vdd}
 .control
 set noaskquit
-
-* POWER-DOWN
-* Supply currents are the column's own and the rest's. The rest leaves out the stand-in
-* bias loads, whose current belongs to the other 15 columns.
-* The radio stops the bias current in power-down.
-alter vpd dc = $&vdd
-alter vrd dc = 0
-alter iib dc = 0
-op
-if v(sentinel) lt 0.99*v(vdda)
-  echo "model_blocks: an operating point came from the transient fallback"
-  quit 1
-end
-let i_pd_column = i(vcolumn)
-let i_pd_rest = -i(vsup) - i_pd_column - (v(vdda) - v(ib1))/6k
-echo "op power_down $&i_pd_column $&i_pd_rest" > model_blocks.txt
-
-* IDLE
-alter vpd dc = 0
-alter iib dc = 10u
-op
-if v(sentinel) lt 0.99*v(vdda)
-  echo "model_blocks: an operating point came from the transient fallback"
-  quit 1
-end
-let i_idle_column = i(vcolumn)
-let i_idle_rest = -i(vsup) - i_idle_column - (v(vdda) - v(ib1))/6k
-echo "op idle $&i_idle_column $&i_idle_rest" >> model_blocks.txt
+set num_threads=1
 
 * READ, EQUALISED
 * rd and the reference word line high, eq on: the clamp voltage, the reference current and
 * the equalise level.
-alter vrd dc = $&vdd
-alter vwlr dc = 0
 op
 if v(sentinel) lt 0.99*v(vdda)
   echo "model_blocks: an operating point came from the transient fallback"
@@ -123,10 +91,33 @@ let i_ref = i(vref_source)
 let v_equalise = (v(xcol.a) + v(xcol.b))/2
 set i_ref = $&i_ref
 set v_equalise = $&v_equalise
-let i_read_column = i(vcolumn)
-let i_read_rest = -i(vsup) - i_read_column - (v(vdda) - v(ib1))/6k
-echo "op read $&i_read_column $&i_read_rest" >> model_blocks.txt
-echo "op reference $&v_clamp $&i_ref $&v_equalise" >> model_blocks.txt
+echo "op reference $&v_clamp $&i_ref $&v_equalise" > model_blocks.txt
+
+* MARGIN READS
+* The same state with the reference branch at its margin-low and margin-high lengths
+alter vmlo dc = $&vdd
+op
+if v(sentinel) lt 0.99*v(vdda)
+  echo "model_blocks: an operating point came from the transient fallback"
+  quit 1
+end
+let v_clamp_low = v(rl)
+let i_ref_low = i(vref_source)
+set i_ref_low = $&i_ref_low
+echo "op reference_low $&v_clamp_low $&i_ref_low" >> model_blocks.txt
+
+alter vmlo dc = 0
+alter vmhi dc = $&vdd
+op
+if v(sentinel) lt 0.99*v(vdda)
+  echo "model_blocks: an operating point came from the transient fallback"
+  quit 1
+end
+let v_clamp_high = v(rl)
+let i_ref_high = i(vref_source)
+set i_ref_high = $&i_ref_high
+echo "op reference_high $&v_clamp_high $&i_ref_high" >> model_blocks.txt
+alter vmhi dc = 0
 
 * EQUAL INPUTS
 * The bit-line sink carries the reference branch's current, eq is released and A and B
@@ -160,7 +151,8 @@ let i_step_a = i(vhold_a)
 let i_step_b = i(vhold_b)
 echo "op stronger $&i_step_a $&i_step_b" >> model_blocks.txt
 
-* ACCESS DEVICE AT THE READ CURRENT
+* ACCESS DEVICE AT THE READ CURRENTS
+* At the reference current of each read mode, normal first
 alter iaccess dc = $i_ref
 op
 if v(sentinel) lt 0.99*v(vdda)
@@ -168,6 +160,24 @@ if v(sentinel) lt 0.99*v(vdda)
   quit 1
 end
 let r_access = v(access_bl)/$i_ref - 2e3
-echo "op access $&r_access" >> model_blocks.txt
+set r_access = $&r_access
+
+alter iaccess dc = $i_ref_low
+op
+if v(sentinel) lt 0.99*v(vdda)
+  echo "model_blocks: an operating point came from the transient fallback"
+  quit 1
+end
+let r_access_low = v(access_bl)/$i_ref_low - 2e3
+set r_access_low = $&r_access_low
+
+alter iaccess dc = $i_ref_high
+op
+if v(sentinel) lt 0.99*v(vdda)
+  echo "model_blocks: an operating point came from the transient fallback"
+  quit 1
+end
+let r_access_high = v(access_bl)/$i_ref_high - 2e3
+echo "op access $r_access $r_access_low $&r_access_high" >> model_blocks.txt
 .endc
 .end

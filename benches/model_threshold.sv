@@ -31,16 +31,40 @@ module model_threshold;
         end
     end
 
-    // Reads intact and blown words before the cell under test, as the transistor bench does.
-    task automatic read_once(input real ohms, output logic bit_read);
-        dut.set_fuse(WORD, COLUMN, ohms);
-        @(negedge clk) load = 1'b1;
+    // READ MODE
+    // 0 normal, 1 margin low, 2 margin high. In a margin mode each read is a load and then a
+    // verify in that mode, and the margin reading is the loaded bit turned by margin_fail.
+    int mode;
+
+    initial begin
+        if (!$value$plusargs("mode=%d", mode)) mode = 0;
+        if (mode < 0 || mode > 2) $fatal(1, "model_threshold: mode %0d is not 0, 1 or 2", mode);
+    end
+
+    task automatic request_sequence(input logic [1:0] request);
+        @(negedge clk) begin
+            margin = request;
+            load   = 1'b1;
+        end
         wait (busy === 1'b1);
         @(negedge clk) load = 1'b0;
         wait (busy === 1'b0);
+        margin = 2'b00;
         if (valid !== 1'b1) $fatal(1, "model_threshold: valid low after a load");
         if ($isunknown(trim)) $fatal(1, "model_threshold: unknown bits after a load");
+    endtask
+
+    // Reads intact and blown words before the cell under test, as the transistor bench does.
+    task automatic read_once(input real ohms, output logic bit_read);
+        dut.set_fuse(WORD, COLUMN, ohms);
+        request_sequence(2'b00);
         bit_read = trim[16*WORD + COLUMN];
+        if (mode != 0) begin
+            request_sequence(2'(mode));
+            if (margin_q !== 2'(mode) || $isunknown(margin_fail))
+                $fatal(1, "model_threshold: the verify in mode %0d did not run", mode);
+            bit_read = bit_read ^ margin_fail;
+        end
     endtask
 
     initial begin
@@ -66,7 +90,7 @@ module model_threshold;
         end
 
         // The loads must give the threshold that the equations give.
-        equation = dut.core.threshold_ohm();
+        equation = dut.core.mode_threshold_ohm(mode == 1, mode == 2);
         if (equation < low * 0.9999 || equation > high * 1.0001)
             $fatal(1, "model_threshold: loads give %0g to %0g ohm, the equations %0g ohm", low, high, equation);
         $display("threshold_kohm = %0.4f", $sqrt(low * high) / 1e3);

@@ -15,22 +15,24 @@ module skifuse_core_model (
 );
 
     // PARAMETERS
-    // Typical corner, as the model bench found them in the CI run of 05fd315 (extracted
-    // column); load_parameters replaces them.
-    real v_clamp      = 0.19257;     // V, reference clamp source at I_ref
+    // Typical corner, as the supply bench found them with the schematic column;
+    // load_parameters replaces them.
+    real v_clamp      = 0.19487;     // V, reference clamp source at I_ref
     real dv_clamp     = 0.0;         // V, cell clamp source less reference clamp source at equal currents
-    real r_ref        = 20.087e3;    // ohm, reference resistor
-    real r_ref_low    = 10.044e3;    // ohm, reference resistor at margin low
-    real r_ref_high   = 40.171e3;    // ohm, reference resistor at margin high
+    real r_ref        = 20.113e3;    // ohm, reference resistor
+    real r_ref_low    = 10.070e3;    // ohm, reference resistor at margin low
+    real r_ref_high   = 40.170e3;    // ohm, reference resistor at margin high
     real r_access     = 390.8;       // ohm, cell access device at the read current
     real r_access_ref = 390.8;       // ohm, replica access device at the read current
-    real i_error_a    = 98.15e-9;    // A, into A with equal mirror inputs, A at the equalise level
-    real i_error_b    = 98.15e-9;    // A, into B, likewise
-    real t_access     = 10.28;       // ns, word line to dout
+    real i_error_a    = 88.98e-9;    // A, into A with equal mirror inputs, A at the equalise level
+    real i_error_b    = 88.99e-9;    // A, into B, likewise
+    real t_access     = 11.46;       // ns, word line to dout
     real t_bias       = 200.0;       // ns, bias settling after pd falls
-    real i_power_down = 2.8e-9;      // A
-    real i_idle       = 1.219e-3;    // A, awake between reads
-    real i_read       = 1.238e-3;    // A, rd high
+    real i_power_down = 2.0e-9;      // A
+    real i_idle       = 1.195e-3;    // A, awake between reads
+    real i_read_rest  = 107.0e-6;    // A, timer and word-line drivers while rd is high
+    real i_read_column    = 80.31e-6;  // A, one column while rd is high, its cell left out
+    real cell_supply_gain = 1.277;     // column supply current per ampere of cell current
 
     // Supply and bias range in which a read is defined
     localparam real VDDA_MIN  = 1.62;
@@ -67,8 +69,25 @@ module skifuse_core_model (
         return (v_clamp + dv_clamp) / i_flip - r_access;
     endfunction
 
+    // The same in a given mode, whatever mlo and mhi hold now
+    function automatic real mode_threshold_ohm(input logic low, input logic high);
+        real reference;
+        reference = v_clamp / ((low ? r_ref_low : high ? r_ref_high : r_ref) + r_access_ref);
+        return (v_clamp + dv_clamp) / (reference - (i_error_a - i_error_b) / 2.0) - r_access;
+    endfunction
+
     // SUPPLY CURRENT
-    assign i_vdda = pd ? i_power_down : rd ? i_read : i_idle;
+    // A read draws each column's own current and its cell current with the mirror copies
+    // of it. The read figures hold the read's tail after rd falls, so i_idle is the settled
+    // current between reads.
+    function automatic real read_current(input logic [15:0] rows);
+        real current = i_read_rest;
+        for (int column = 0; column < 16; column++)
+            current += i_read_column + cell_supply_gain * cell_current(column, rows);
+        return current;
+    endfunction
+
+    always @* i_vdda = pd ? i_power_down : rd ? read_current(~wl_n[15:0]) : i_idle;
 
     // READ
     always @(negedge pd) t_wake <= $realtime;
@@ -125,7 +144,9 @@ module skifuse_core_model (
             else if (name == "t_bias")       t_bias       = value;
             else if (name == "i_power_down") i_power_down = value;
             else if (name == "i_idle")       i_idle       = value;
-            else if (name == "i_read")       i_read       = value;
+            else if (name == "i_read_rest")  i_read_rest  = value;
+            else if (name == "i_read_column")    i_read_column    = value;
+            else if (name == "cell_supply_gain") cell_supply_gain = value;
             else $fatal(1, "skifuse_core_model: unknown parameter %s in %s", name, path);
         end
         $fclose(file);

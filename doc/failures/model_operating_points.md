@@ -11,3 +11,7 @@ state, with both NAND gates conducting 4 to 5 uA.
 Fix: the deck turns the bias source off in power-down, as the radio does, and sets
 `.nodeset v(dout)=0` so that the output latch settles at a rail. The column's
 power-down current is then 0.17 nA.
+
+The supply parameters have since moved to transients of the blocks, read once the current
+is flat, and the model's power-down current is checked against the whole core's; see the
+Model section of the README.
