@@ -88,10 +88,11 @@ proc draw_bitline_clamp {} {
     set switch_l 0.15
     set xsl_fingers 1
     set xsn_fingers 7
-    set inverter_pw 0.42  ;# XPH
+    set inverter_pw 2.0   ;# XPH, W 4 in two fingers
     set inverter_pl 0.25
-    set inverter_nw 0.42  ;# XNH
+    set inverter_nw 2.0   ;# XNH, W 4 in two fingers
     set inverter_nl 0.15
+    set inverter_fingers 2
     set segment_l 21.06   ;# XRF1 and XRF2, two legs each
     set segment_legs 2
     set reference_l 28.88 ;# XRF3, three legs
@@ -285,39 +286,52 @@ proc draw_bitline_clamp {} {
     column_wire metal2 0.3 $xsl_x $switch_gate_y $xsl_x $mlo_pad_y
 
     # MHI INVERTER
-    # Over XSN, its NMOS drain above the XSN gate that takes mhi_n. The NMOS taps the
-    # switch ring; the PMOS has a well and tap of its own, tied up to the vdda rail. The
-    # two gates share one poly column.
-    set inverter_x [expr {[lindex [dict get $xsn gates] 4] + $inverter_nl / 2.0 + 0.145}]
-    set xnh [bitline_clamp_fet sky130_fd_pr__nfet_01v8 $inverter_nw $inverter_nl 1 $inverter_x 14.8 top]
-    set xph [bitline_clamp_fet sky130_fd_pr__pfet_01v8 $inverter_pw $inverter_pl 1 $inverter_x 16.2 bottom]
-    column_wire poly 0.33 $inverter_x [dict get $xnh gate_y] $inverter_x [dict get $xph gate_y]
-    column_wire locali 0.17 $inverter_x [dict get $xnh gate_y] $inverter_x [dict get $xph gate_y]
+    # Over XSN, its NMOS drain, the middle contact, above the XSN gate that takes mhi_n.
+    # The NMOS sources tap the switch ring; the PMOS has a well and tap of its own, tied up
+    # to the vdda rail. The gate contacts of both face each other and join in one block.
+    set inverter_x [lindex [dict get $xsn gates] 4]
+    set xnh_y [expr {$switch_gate_y + 1.125 + $inverter_nw / 2.0}]
+    set xph_y [expr {$xnh_y + $inverter_nw / 2.0 + 0.98 + $inverter_pw / 2.0}]
+    set xnh [bitline_clamp_fet sky130_fd_pr__nfet_01v8 $inverter_nw $inverter_nl $inverter_fingers $inverter_x $xnh_y top]
+    set xph [bitline_clamp_fet sky130_fd_pr__pfet_01v8 $inverter_pw $inverter_pl $inverter_fingers $inverter_x $xph_y bottom]
+    foreach device [list $xnh $xph] {
+        set gates [dict get $device gates]
+        set y [dict get $device gate_y]
+        column_wire locali 0.17 [lindex $gates 0] $y [lindex $gates end] $y
+        column_wire poly 0.33 [lindex $gates 0] $y [lindex $gates end] $y
+    }
+    set gates [dict get $xnh gates]
+    column_wire poly 0.33 [lindex $gates 0] [dict get $xnh gate_y] [lindex $gates end] [dict get $xph gate_y]
+    column_wire locali 0.17 [lindex $gates 0] [dict get $xnh gate_y] [lindex $gates end] [dict get $xph gate_y]
     set mhi_y [dict get $xnh gate_y]
     set mhi_via [expr {$inverter_x + 1.3}]
     set mhi_x [expr {2.4 + 1.4 * 25}]
-    column_wire locali 0.17 $inverter_x $mhi_y $mhi_via $mhi_y
+    column_wire locali 0.17 [lindex $gates end] $mhi_y $mhi_via $mhi_y
     column_mcon $mhi_via $mhi_y
     column_via1 $mhi_via $mhi_y
     column_wire metal2 0.3 $mhi_via $mhi_y $mhi_x $mhi_y
 
-    lassign [dict get $xnh contacts] n_drain n_source
-    set p_source [lindex [dict get $xph contacts] 1]
+    lassign [dict get $xnh contacts] n_left n_drain n_right
+    lassign [dict get $xph contacts] p_left p_drain p_right
     column_wire metal1 0.23 $n_drain [dict get $xnh y] $n_drain [dict get $xph y]
     column_via1 $n_drain [dict get $xnh y]
     column_wire metal2 0.3 $n_drain [dict get $xnh y] $n_drain $switch_gate_y
     column_mcon $n_drain $switch_gate_y
     column_gate_via1 $n_drain $switch_gate_y
-    column_wire locali 0.17 $n_source [dict get $xnh y] $n_source $switch_top
+    foreach x [list $n_left $n_right] {
+        column_wire locali 0.17 $x [dict get $xnh y] $x $switch_top
+    }
 
-    # the well from where the generator's own starts, 0.715 under the PMOS
-    set tap_bottom 16.95
-    set tap_top 17.4
-    column_paint nwell [expr {$inverter_x - 0.8}] [expr {[dict get $xph y] - 0.715}] \
+    # the well from where the generator's own starts, 0.505 under the PMOS diffusion
+    set tap_bottom [expr {[dict get $xph high] + 0.54}]
+    set tap_top [expr {$tap_bottom + 0.45}]
+    column_paint nwell [expr {$inverter_x - 1.1}] [expr {[dict get $xph low] - 0.505}] \
         [expr {$inverter_x + 1.75}] [expr {$tap_top + 0.2}]
-    column_tap nsd [expr {$inverter_x - 0.5}] $tap_bottom [expr {$inverter_x + 1.5}] $tap_top
-    column_paint metal1 [expr {$inverter_x - 0.5}] $tap_bottom [expr {$inverter_x + 1.5}] $tap_top
-    column_wire locali 0.17 $p_source [dict get $xph y] $p_source $tap_bottom
+    column_tap nsd [expr {$inverter_x - 0.8}] $tap_bottom [expr {$inverter_x + 1.5}] $tap_top
+    column_paint metal1 [expr {$inverter_x - 0.8}] $tap_bottom [expr {$inverter_x + 1.5}] $tap_top
+    foreach x [list $p_left $p_right] {
+        column_wire locali 0.17 $x [dict get $xph y] $x $tap_bottom
+    }
     column_paint metal1 [expr {$inverter_x + 0.5}] $tap_bottom [expr {$inverter_x + 1.4}] $height
 
     # ACCESS DEVICE

@@ -176,44 +176,27 @@ contains `skifuse_logic` itself and `skifuse_core_model`, which reads each colum
 equations:
 
     I_cell = (V_clamp + dV_clamp) / (R_fuse + R_access)
-    I_flip = V_clamp / (R_ref,mode + R_access,ref) - (I_error,A - I_error,B) / 2
+    I_flip = V_clamp / (R_ref + R_access,ref) - (I_error,A - I_error,B) / 2
 
 A cell reads 1 (blown) where I_cell < I_flip, and `dout` changes one access time after the
-word line rises. R_ref,mode is R_ref in a normal read, R_ref,low with `mlo` high and
-R_ref,high with `mhi` high; `mlo` wins where both are high, as in the reference branch. A
-read made while the bias settles (200 ns after `pd` falls), with `vdda` outside 1.62 to
-1.98 V or with `ibias` under 5 uA gives unknown bits. A testbench sets the fuses with
-`set_fuse` and `set_word`; `doc/datasheet.md` says how to use it.
+word line rises. A read made while the bias settles (200 ns after `pd` falls), with `vdda`
+outside 1.62 to 1.98 V or with `ibias` under 5 uA gives unknown bits. The supply current
+`i_vdda` takes one value in power-down, between reads and while `rd` is high. A testbench
+sets the fuses with `set_fuse` and `set_word`; `doc/datasheet.md` says how to use it.
 
-The supply current `i_vdda` is I_power-down while `pd` is high and I_idle while the core is
-awake between reads. While `rd` is high it follows the fuses on the selected word line:
-
-    I_read = I_read,rest + sum over the 16 columns of (I_read,column + G_cell x I_cell)
-
-I_read,column is a column's own current and G_cell the column's supply current per ampere of
-cell current, the mirror copies of the cell current included. The read figures hold each
-read's tail after `rd` falls, so I_idle is the current between reads once it has settled.
-
-### Read parameters
-
-The `model` bench (`benches/model.py`) finds the read parameters at each corner from
-operating points of the column, the bias generator and the array (`benches/model_blocks.sp`),
+The `model` bench (`benches/model.py`) finds the parameters at each corner from operating
+points of the extracted column, the bias generator and the array (`benches/model_blocks.sp`),
 none of them at the latch's flip point. The reference branch at the read state gives
-V_clamp and the reference current in each read mode; the access device of one cell at each
-mode's reference current gives R_access, and the replica is taken equal to it, so each
-R_ref is the branch less the access device at that current. With the bit line sinking
-exactly the reference current and A and B held at the equalise level, the clamp pair gives
-dV_clamp and the difference mirror its error currents. The access bench gives the access
-time. The bench then bisects the model's threshold over whole loads in Icarus
-(`benches/model_threshold.sv`, the read mode forced on the core model), bisects the
-transistor threshold with the `threshold` deck in the same mode without mismatch, and
-compares them. A row's `mode` (0 normal, 1 margin low, 2 margin high) sets the read mode;
-`model_threshold` and `model_threshold_range` read in mode 0 and `model_threshold_margin`
-in modes 1 and 2. The same model compiles in Verilator (`make model-verilator`) and gives
-the same threshold at tt.
+V_clamp and the reference current; the access device of one cell at that current gives
+R_access, and the replica is taken equal to it. With the bit line sinking exactly the
+reference current and A and B held at the equalise level, the clamp pair gives dV_clamp
+and the difference mirror its error currents. The access bench gives the access time.
+The bench then bisects the model's threshold over whole loads in Icarus
+(`benches/model_threshold.sv`), bisects the transistor threshold with the `threshold` deck
+without mismatch, and compares them. The same model compiles in Verilator
+(`make model-verilator`) and gives the same threshold at tt.
 
-Parameters and thresholds from the `model` bench of the CI run of 6d90d8a (extracted column,
-normal reads):
+Parameters and thresholds from the `model` bench of the CI run of 6d90d8a:
 
 | Corner | R_ref, kOhm | R_access, ohm | V_clamp, mV | dV_clamp, mV | I_error A / B, nA | Access, ns | Model threshold, kOhm | Transistor threshold, kOhm | Error, % |
 |---|---|---|---|---|---|---|---|---|---|
@@ -226,62 +209,10 @@ normal reads):
 With no mismatch the clamp pair and the two mirror halves match to within 0.1 uV and
 0.04 nA, so the model's threshold is the reference resistor at every corner, and the
 transistors' flip point lies within 1.7 % of it. The model leaves out the bit-line settling
-and the latch's dynamics.
-
-The three read modes at tt, from `signoff sim ... model --corner tt --schematic` (schematic
-column, since the drawn column does not have the margin switches yet):
-
-| Mode | R_ref, kOhm | Model threshold, kOhm | Transistor threshold, kOhm | Error, % |
-|---|---|---|---|---|
-| 0 normal | 20.113 | 20.11 | 20.55 | -2.12 |
-| 1 margin low | 10.070 | 10.07 | 10.16 | -0.93 |
-| 2 margin high | 40.170 | 40.17 | 45.31 | -11.34 |
-
-The error grows with the reference resistance, and at margin high it is over the 10 % of
-`model_threshold_margin`; see `doc/failures/model_margin_high_threshold.md`.
-
-### Supply parameters and their check
-
-The `supply` bench (`python3 benches/model.py supply`) takes the read parameters as above
-and the supply parameters from transients, never from operating points: an operating point
-can sit on a latch's balance point, and a supply current read in the first microseconds of
-a transient is the settling of its starting point. `benches/model_supply_blocks.sp` runs one
-column with its own supply source, with the bias generator, the timer, the 17 word-line
-drivers and the gates of the 15 other columns, through a load like the sequencer's (`pd` low
-for 1000 ns, 16 reads of 25 ns from 200 ns on, alternately on a 2 kOhm and a 200 kOhm fuse),
-and then from the awake state into power-down for 2 ms. From these:
-
-- I_power-down is 16 times the column's current plus the rest's, each averaged over the
-  last quarter of the 2 ms, which must agree with the quarter before within 5 %.
-- I_idle is 16 times the column's current plus the rest's over the last 50 ns before the
-  first read.
-- For reads 2 to 15, a read's cycle current is its `rd`-high average plus the average of
-  the low window after it, less the idle current. The intact and blown reads give
-  I_read,column and G_cell against the model's own I_cell at 2 kOhm and 200 kOhm; the rest's
-  average gives I_read,rest.
-
-The bench then runs the model in Icarus over a load of the all-intact array
-(`benches/model_load.sv`), integrating `i_vdda` from `pd` falling to `pd` rising, and reads
-its power-down current after the load. The transistor figures come from the whole core
-(`netlist/skifuse_core.sp` with the array, `benches/model_supply_core.sp`), its `pd`, `rd`
-and word lines driven from sources through 100 ohm with the same stimulus: the power-down
-current from the awake state into power-down over 2 ms, flat by the same rule, at every
-corner (`model_power_down`, within 25 %), and where a row sets `load = 1` the average
-current over a load of the all-intact array (`model_load_current`, within 15 % at tt). The
-transient runs use Gear integration; see `doc/failures/power_down_transient_integration.md`.
-
-Figures from `signoff sim ... supply --schematic` (schematic column):
-
-| Corner | I_power-down, nA | I_idle, mA | I_read,column, uA | I_read,rest, uA | G_cell | Core power-down, nA | Error, % | Model load, mA | Core load, mA | Error, % |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.001 | 1.195 | 80.31 | 107.0 | 1.277 | 1.908 | +4.88 | 1.940 | 1.859 | +4.37 |
-| ss_cold | 1.035 | 0.762 | 78.12 | 93.84 | 1.309 | 1.003 | +3.20 | 1.697 | 1.649 | +2.90 |
-
-The core's power-down current depends on its history by a few percent: after a load it
-settles at 2.00 nA at tt and 1.035 nA at ss_cold, where the block figures were taken, and
-straight from the awake state at 1.91 and 1.00 nA. The model's load current is about 4 %
-high at tt, mostly from the first 100 ns of the load, where the bias is still settling and
-the model draws the settled idle current.
+and the latch's dynamics; the difference was not broken down further. The model's supply
+currents (power-down, between reads, reading) are 3.1 nA, 1.22 mA and 1.24 mA at tt: 16 times
+the column's operating-point current plus the rest of the bench, without switching currents,
+the logic or the `ibias` pin. The wake bench's transient gives 0.24 uA in power-down at tt.
 
 ## Logic
 
@@ -388,7 +319,7 @@ blocks stacked from the array side up:
 
 | Block | From y, um | Drawn as |
 |---|---|---|
-| `bitline_clamp` | 0 | the reference branch as three res_high_po_1p41 segments of one width (XRF3 20 kOhm in three legs, XRF2 and XRF1 10 kOhm in two legs each, stacked with their first heads in line); the margin switches XSL (one finger of W 4) and XSN (seven fingers of W 4) in one guard ring under the replica access device, with the `mhi` inverter over XSN; above them the clamp pair D A B B A A B B A D (fingers of W 4, L 0.5) with dummies in a guard ring |
+| `bitline_clamp` | 0 | the reference branch as three res_high_po_1p41 segments of one width (XRF3 20 kOhm in three legs, XRF2 and XRF1 10 kOhm in two legs each, stacked with their first heads in line); the margin switches XSL (one finger of W 4) and XSN (seven fingers of W 4) in one guard ring under the replica access device, with the `mhi` inverter (two fingers of W 2 in each device) over XSN; above them the clamp pair D A B B A A B B A D (fingers of W 4, L 0.5) with dummies in a guard ring |
 | `bias_mirror` | 26.50 | column bias input, cascode bias, clamp-gate replica (four fingers like the clamp pair), keep-alive sinks, latch common mode, input precharge and power-down switches |
 | `difference_mirror` | 45.50 | six PMOS mirror devices in two common-centroid rows of six fingers and two dummies, cascodes beside them in the same order, NMOS sinks common-centroid with dummies |
 | `sense_latch` | 90.06 | latch and its switches mirror-symmetric about the line between A and B; the equalise pair and its dummies split in two fingers, one on each side of that line |
