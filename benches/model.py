@@ -469,13 +469,14 @@ def supply_bench(folder, header, netlist, vdd):
     # TRANSISTORS
     core = os.path.join(folder, "supply_core")
     simulate("benches/model_supply_core.sp", header, netlist, core, load=load)
-    sleep = read_table(os.path.join(core, "supply_core_sleep.txt"), ["i_core"])
-    power_down = flat_current(sleep["time"], sleep["i_core"])
-    print(f"model_power_down_na = {model_power_down * 1e9:.4f}")
-    print(f"transistor_power_down_na = {power_down * 1e9:.4f}")
-    print(f"power_down_error_pct = {abs(error_pct(model_power_down, power_down)):.3f}")
-    print(f"power_down_error_signed_pct = {error_pct(model_power_down, power_down):.3f}")
-    if load:
+    if not load:
+        sleep = read_table(os.path.join(core, "supply_core_sleep.txt"), ["i_core"])
+        power_down = flat_current(sleep["time"], sleep["i_core"])
+        print(f"model_power_down_na = {model_power_down * 1e9:.4f}")
+        print(f"transistor_power_down_na = {power_down * 1e9:.4f}")
+        print(f"power_down_error_pct = {abs(error_pct(model_power_down, power_down)):.3f}")
+        print(f"power_down_error_signed_pct = {error_pct(model_power_down, power_down):.3f}")
+    else:
         reference = load_average(read_table(os.path.join(core, "supply_core_load.txt"), ["v(pd)", "i_core"]), level)
         print(f"model_load_ma = {model_load * 1e3:.4f}")
         print(f"transistor_load_ma = {reference * 1e3:.4f}")

@@ -141,14 +141,19 @@ if load = 1
 end
 
 * POWER-DOWN
-* From the awake state, until the current is flat
-option reltol=1e-3
-tran 10u 2m
-if v(sentinel)[0] lt 0.99*v(vdda)[0]
-  echo "model_supply_core: the operating point came from the transient fallback, no figure"
-  quit 1
+* Straight from the awake state, until the current is flat. The load run leaves it to the
+* run at the same corner without the load. A relative tolerance of 1 % gives the flat
+* current of 0.1 % within 0.03 % at tt and fs_cold, in half the time points.
+if load = 0
+  alter vrun dc = 0
+  option reltol=1e-2
+  tran 10u 2m
+  if v(sentinel)[0] lt 0.99*v(vdda)[0]
+    echo "model_supply_core: the operating point came from the transient fallback, no figure"
+    quit 1
+  end
+  let i_core = -i(vsup)
+  wrdata supply_core_sleep.txt v(pd) i_core
 end
-let i_core = -i(vsup)
-wrdata supply_core_sleep.txt v(pd) i_core
 .endc
 .end

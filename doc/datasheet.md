@@ -104,6 +104,65 @@ valid   _____________________________ ... _______|‾‾‾‾‾
 Inside each read, `eq` releases the latch and `sae` strobes it, both timed by the
 `sense_timer` from the rise of `rd`, and the output latch holds `dout` once `sae` falls.
 
+## Margin verify
+
+The reference branch of each column is three res_high_po segments of one width, 10, 10 and
+20 kOhm, with two NMOS switches at its access-device end. A load reads against the first two
+(20 kOhm). A verify reads against the first segment alone (margin low, 10 kOhm) or all three
+(margin high, 40 kOhm), so the ratios between the modes hold to the resistor's matching.
+
+| `margin` at the request | Sequence | Reference | Inner `mlo`, `mhi` while `busy` | `trim`, `valid` |
+|---|---|---|---|---|
+| 00 | load | 20 kOhm | 0, 0 | `valid` falls, the 16 words are captured |
+| 01 | verify at margin low | 10 kOhm | 1, 0 | unchanged; each word is compared with `trim` |
+| 10 | verify at margin high | 40 kOhm | 0, 1 | unchanged; each word is compared with `trim` |
+| 11 | load | 20 kOhm | 0, 0 | as 00 |
+
+A verify runs the edges of a load. `mlo` or `mhi` rises with the fall of `pd` at edge 0 and
+falls with its rise at edge 20, so both are low in power-down. At edge 5 + k word k is
+compared with `trim`, and any difference sets `margin_fail`, which holds until the next
+request starts. `margin_q` takes the mode at edge 0 and keeps it after later loads. The boot
+load after reset is always a load, and a verify requested while `valid` is low is ignored.
+`margin` must be steady from a clock cycle before the rise of `load` until `busy` rises.
+
+We use the two modes as follows:
+
+- After programming, a verify at margin high fails for a blown fuse under the margin-high
+  threshold (36 to 52 kOhm over the corners, table below), a weak blow that a later read at
+  a hot corner could take for intact.
+- In the field, a verify at margin low fails for every intact fuse that has drifted above
+  about 10 kOhm, while the running radio keeps its trim.
+
+Thresholds in each mode on the extracted column, from the clean-clone CI run of commit
+8d0a349: without mismatch, or least / mean / greatest over the mismatch samples where a
+count is given.
+
+| Corner | Margin low, kOhm | Normal, kOhm (40 samples) | Margin high, kOhm | High over normal |
+|---|---|---|---|---|
+| tt | 10.27 | 18.84 / 20.22 / 22.41 | 44.82 | 2.20 |
+| ss_cold | 11.08 | 19.89 / 21.09 / 22.90 | 43.86 | 2.04 |
+| ff_hot | 9.22 | 16.55 / 17.98 / 19.68 | 40.22 | 2.20 |
+| sf_hot | 11.57 / 11.95 / 12.49 (10) | 22.41 / 23.73 / 26.08 | 46.80 / 52.21 / 56.26 (10) | 2.20 |
+| fs_cold | 8.01 / 8.40 / 8.73 (10) | 15.51 / 16.65 / 18.44 | 31.35 / 35.48 / 39.36 (10) | 2.13 |
+| Limit | 6 to 16 | 12 to 32 | 24 to 64 | |
+
+The last column divides the margin-high threshold by the normal one, both without mismatch
+(the normal one after a blown read) or both as means. Margin low reads at 0.50 to 0.52 of
+the normal threshold, as its resistors
+give, but margin high reads 2.0 to 2.2 times it, where the resistors give 2.0. Between reads
+the reference branch floats up to the clamp level, and at margin high the charge of its inner
+nodes drains through the branch as the read starts, which the difference mirror still carries
+into the latch's window. Over these samples a blown fuse must exceed about 57 kOhm to pass a
+margin-high verify at every corner, and a 50 kOhm fuse reads intact at sf_hot. The model
+(below) places the margin-high threshold at the resistors' 2.0 and lies 8.7 to 12.3 % under
+the transistors at tt, ff_hot, sf_hot and fs_cold. At margin low the clamp and mirror devices
+carry twice the read current and leave saturation by up to 64 mV at the strobe (normal reads
+keep at least 34 mV), which the threshold does not show.
+
+Reads of one column in each mode, with 8, 13, 30 and 50 kOhm fuses each after a read of the
+other bit, gave the bit of the mode's nominal reference in 119 of 120 reads over the five
+corners; the miss is the 50 kOhm fuse at sf_hot at margin high.
+
 ## Electrical characteristics
 
 Over the five corners of the sign-off (typical; ss at 1.62 V and -40 C; ff at 1.98 V and
