@@ -67,73 +67,94 @@ macro's datasheet.
 ## Results
 
 The figures below come from the clean-clone CI run (`.ci/run`, empty HOME) of commit
-6d90d8a, taken from that run's `build/signoff/skifuse/spec/table.md`,
-`build/signoff/skifuse_column/spec/table.md` and the logs of its benches. The column's read
-path is the extracted layout in every bench; the bias generator, timer, word-line drivers
-and array are schematic. (`signoff` marks these rows "met on the schematic" because those
-other blocks have no layout; its row titles name the extracted column.) The verdicts of that
-run were SIGNOFF OPEN for the macro, with its one failing row on the pending list, and
-SIGNOFF PASS for the drawn column.
+8d0a349, taken from that run's `build/signoff/skifuse/spec/table.md`,
+`build/signoff/skifuse_column/spec/table.md` and the logs of its benches, except where a row
+names another run. The column's read path is the extracted layout in every bench; the bias
+generator, timer, word-line drivers and array are schematic. (`signoff` marks these rows "met
+on the schematic" because those other blocks have no layout; its row titles name the
+extracted column.) The verdicts of that run were SIGNOFF FAIL for the macro, because three
+rows that it missed were not yet on the pending list (they are now, see below), and SIGNOFF
+PASS for the drawn column.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Read threshold, 5 corners x 40 mismatch samples | 12 to 32 kOhm | 15.51 kOhm (greatest 26.65) | fs_cold, sample 5 | met, extracted column |
-| Threshold offset sigma, 40 samples | at most 5 % | 3.52 % | tt | met, extracted column |
-| Read access, intact fuse | at most 20 ns | 15.60 ns | ss_cold | met, extracted column |
+| Read threshold, 5 corners x 40 mismatch samples | 12 to 32 kOhm | 15.51 kOhm (greatest 26.08) | fs_cold, sample 10 | met, extracted column |
+| Threshold offset sigma, 40 samples | at most 5 % | 3.39 % | tt | met, extracted column |
+| Read access, intact fuse | at most 20 ns | 15.59 ns | ss_cold | met, extracted column |
 | Read access, blown fuse | at most 20 ns | 15.61 ns | ss_cold | met, extracted column |
 | Read access of the drawn column, blown fuse (`skifuse_column`) | at most 20 ns | 15.61 ns | ss_cold | met, extracted column |
 | Wake-up, request to first valid word | at most 500 ns | 399.1 ns | every corner | met, extracted column |
-| Power-down current, pin current included | at most 1 uA | 0.62 uA | ff_hot | met, extracted column |
+| Power-down current, pin current included | at most 1 uA | 0.63 uA | ff_hot | met, extracted column |
 | Boot load, patterns 0, 1 and 3 | 256 bits | 256 | tt | met, extracted column |
 | Boot load, patterns 0 and 1 | 256 bits | 256 | every corner | met, extracted column |
-| Boot-load supply current, all intact | at most 6 mA | 1.87 mA | tt | met, extracted column |
-| Model threshold against the transistor threshold | at most 10 % | 1.64 % | ss_cold | met, model and extracted column |
+| Boot-load supply current, all intact | at most 6 mA | 1.89 mA | tt | met, extracted column |
+| Model threshold against the transistor threshold | at most 10 % | 2.89 % | ss_cold | met, model and extracted column |
 | Logic bench around the model, failed checks | 0 | 0 | | met, RTL and model |
 | Reset test, unknown output bits | 0 | 0 | RTL and synthesised netlist | met |
 | Route violations after the stock OpenROAD flow | 0 | 0 | | met, flow |
-| Setup slack, 5 % derate, slow / fast library | at least 0 ns | 7.61 / 12.47 ns | | met, flow |
-| Hold slack, 5 % derate, slow / fast library | at least 0 ns | 0.134 / 0.120 ns | | met, flow |
+| Setup slack, 5 % derate, slow / fast library | at least 0 ns | 8.63 / 12.88 ns | | met, flow |
+| Hold slack, 5 % derate, slow / fast library | at least 0 ns | 0.179 / 0.151 ns | | met, flow |
 | DRC and LVS of the drawn column (`skifuse_column`) | no errors, match | none, match | | met, layout |
 
-Stretch rows, which gate nothing: the offset sigma misses 2 % (3.52 %), and read access
+Stretch rows, which gate nothing: the offset sigma misses 2 % (3.39 %), and read access
 misses 8 ns at every corner (9.87 to 15.61 ns). The boot-load current is that of `vdda`;
-the logic's current is not simulated, and the flow estimates it at 0.58 mA (1.05 mW at
+the logic's current is not simulated, and the flow estimates it at 0.74 mA (1.33 mW at
 1.8 V, see Logic below).
 
 The project's own rows, from the same run:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| `threshold_spread`: threshold sigma over mean, 40 samples at each corner | at most 0.0638 | 0.0498 | ff_hot | met |
-| `offset_sigma_corners`: offset sigma, 40 samples at each corner | at most 4.5 % | 4.00 % | ff_hot | met |
-| `mirror_headroom`: least Vds - Vdsat of every clamp and mirror device at the strobe | at least 0 mV | 25.3 mV | ff_hot, sample 36 | met |
-| `offset_mean`: mean offset of 40 samples at each corner | -1.5 to 1.5 % | -1.29 % | sf_hot | met |
-| `threshold_history`: threshold after a blown and after an intact read, no mismatch | 12 to 32 kOhm | 16.73 kOhm (greatest 23.91) | fs_cold | met |
-| `offset_sigma_kept`: offset sigma at tt held at the 2.40 % of the first schematic | at most 2.40 % | 3.52 % | tt | missed, pending |
+| `threshold_spread`: threshold sigma over mean, 40 samples at each corner | at most 0.0638 | 0.0415 | fs_cold | met |
+| `offset_sigma_corners`: offset sigma, 40 samples at each corner | at most 4.5 % | 3.40 % | fs_cold | met |
+| `mirror_headroom`: least Vds - Vdsat of every clamp and mirror device at the strobe | at least 0 mV | 34.5 mV | ff_hot, sample 36 | met |
+| `offset_mean`: mean offset of 40 samples at each corner | -1.5 to 1.5 % | +4.11 % | ss_cold | missed, pending |
+| `threshold_history`: threshold after a blown and after an intact read, no mismatch | 12 to 32 kOhm | 16.91 kOhm (greatest 24.17) | fs_cold | met |
+| `offset_sigma_kept`: offset sigma at tt held at the 2.40 % of the first schematic | at most 2.40 % | 3.39 % | tt | missed, pending |
 | `dout_hold`: `dout` holds through the equalise edge | 1 | 1 | every corner | met |
-| `model_threshold_range`: threshold of the model | 12 to 32 kOhm | 16.64 kOhm (greatest 23.62) | fs_cold | met, model |
+| `threshold_margin_low`: margin-low threshold, 10 samples at fs_cold and sf_hot | 6 to 16 kOhm | 8.01 kOhm (greatest 12.49) | fs_cold, sample 1 | met |
+| `threshold_margin_low_corners`: the same without mismatch at tt, ss_cold, ff_hot | 6 to 16 kOhm | 9.22 kOhm (greatest 11.08) | ff_hot | met |
+| `threshold_margin_high`: margin-high threshold, 10 samples at fs_cold and sf_hot | 24 to 64 kOhm | 31.35 kOhm (greatest 56.26) | fs_cold, sample 10 | met |
+| `threshold_margin_high_corners`: the same without mismatch at tt, ss_cold, ff_hot | 24 to 64 kOhm | 40.22 kOhm (greatest 44.82) | ff_hot | met |
+| `mode_reads`: 8, 13, 30 and 50 kOhm fuses read in each mode at every corner | 8 of 8 | 7 | sf_hot, margin high | missed, pending |
+| `model_threshold_range`: threshold of the model | 12 to 32 kOhm | 16.68 kOhm (greatest 23.64) | fs_cold | met, model |
+| `model_threshold_margin`: model against transistors at margin low and high | at most 10 % | 12.34 % | sf_hot, margin high | missed, pending |
+| `model_power_down`: model's power-down current against the whole core's, settled | at most 25 % | 0.09 % | fs_cold | met, model |
+| `model_load_current`: model's average current over a load of the all-intact array | at most 15 % | 3.54 % | tt (2.2 to 5.2 % at the other corners, run outside the row) | met, model |
 
-`offset_sigma_kept` stays in `signoff/pending` after three recorded attempts
-(`doc/failures/offset_sigma.md`). `threshold_spread` holds every corner's mean plus and minus
-4.5 sigma inside the 12 to 32 kOhm window: its bound is (16.84 - 12) / (4.5 x 16.84) from
-fs_cold's mean, the lowest, and it is applied at every corner. `mirror_headroom` covers the
-clamp pair, all six PMOS mirror devices and their cascodes, and the four NMOS sinks.
+Four own rows stay in `signoff/pending`, each after three recorded attempts:
+`offset_sigma_kept` (`doc/failures/offset_sigma.md`), and `offset_mean` at ss_cold,
+`mode_reads` and `model_threshold_margin`, which the segmented reference branch brought
+(`doc/failures/drawn_reference_branch.md`). With the one-piece reference the CI run of
+6d90d8a read a mean offset of +1.06 % at ss_cold; the drawn segmented branch reads +4.11 %
+there, while the schematic reads +0.08 % without mismatch, and the cause in the extraction
+was not found. At margin high the branch's inner nodes raise the threshold 2 to 10 % above
+the resistors' two times the normal reference (`doc/failures/margin_high_node_charge.md`),
+which the model cannot follow and which leaves a 50 kOhm fuse intact at sf_hot. The model
+rows `model_power_down` and `model_load_current` were run again after that CI run, when the
+supply bench changed: the figures above are from the `supply` bench of commit d0caf46 at the
+five corners (`signoff sim ... supply`), on the extracted column. `threshold_spread` holds
+every corner's mean plus and minus 4.5 sigma inside the 12 to 32 kOhm window (bound
+(16.84 - 12) / (4.5 x 16.84) from fs_cold's mean in the CI run of 6d90d8a, applied at every
+corner). `mirror_headroom` covers the clamp pair, all six PMOS mirror devices and their
+cascodes, and the four NMOS sinks; at margin low these devices carry twice the read current
+and leave saturation by up to 64 mV at the strobe, which no row judges.
 
 By corner, over the 40 mismatch samples of the same run (extracted column):
 
 | Corner | Threshold, kOhm: least / mean / greatest | Sigma / mean | Mean - 4.5 sigma / mean + 4.5 sigma, kOhm | Offset mean / sigma, % | Least headroom, mV | History shift, % | Access blown / intact, ns | Power-down current, uA |
 |---|---|---|---|---|---|---|---|---|
-| tt | 18.64 / 20.31 / 22.65 | 4.21 % | 16.46 / 24.16 | -0.85 / 3.52 | 77.4 | -1.1 | 11.67 / 11.58 | 0.24 |
-| ss_cold | 20.33 / 21.78 / 24.44 | 4.25 % | 17.61 / 25.95 | +1.06 / 3.82 | 60.8 | +2.2 | 15.61 / 15.60 | 0.20 |
-| ff_hot | 16.55 / 17.92 / 20.33 | 4.98 % | 13.91 / 21.94 | -0.32 / 4.00 | 25.3 | -1.1 | 10.05 / 9.87 | 0.62 |
-| sf_hot | 22.17 / 24.02 / 26.65 | 4.07 % | 19.62 / 28.43 | -1.29 / 3.50 | 78.3 | 0.0 | 12.07 / 11.88 | 0.29 |
-| fs_cold | 15.51 / 16.84 / 18.84 | 4.25 % | 13.61 / 20.06 | -1.05 / 3.55 | 64.8 | 0.0 | 12.07 / 11.99 | 0.19 |
+| tt | 18.84 / 20.22 / 22.41 | 4.07 % | 16.52 / 23.92 | -0.22 / 3.39 | 72.2 | +1.1 | 11.71 / 11.60 | 0.24 |
+| ss_cold | 19.89 / 21.09 / 22.90 | 3.60 % | 17.67 / 24.51 | +4.11 / 3.21 | 59.7 | +2.2 | 15.61 / 15.59 | 0.20 |
+| ff_hot | 16.55 / 17.98 / 19.68 | 3.92 % | 14.80 / 21.15 | -0.32 / 3.07 | 34.5 | 0.0 | 10.05 / 9.87 | 0.63 |
+| sf_hot | 22.41 / 23.73 / 26.08 | 3.58 % | 19.92 / 27.55 | -0.01 / 3.03 | 77.9 | +1.1 | 12.09 / 11.89 | 0.29 |
+| fs_cold | 15.51 / 16.65 / 18.44 | 4.15 % | 13.54 / 19.75 | +0.39 / 3.40 | 59.0 | 0.0 | 12.09 / 12.00 | 0.19 |
 
 The history shifts come from the threshold runs' logs (`history_shift_pct`). The bisection
 step is 1.1 %, so a history shift of 1.1 % is one step. The narrowest margin to the window is
-at fs_cold, where the mean less 4.5 sigma is 13.61 kOhm, 13 % above the 12 kOhm limit; in the
-CI run of 4921e2d, before the mends below, the lowest sample alone was 12.90 kOhm.
-`doc/crossings.md` gives the benches at five crossings of the specification's ranges.
+at fs_cold, where the mean less 4.5 sigma is 13.54 kOhm, 13 % above the 12 kOhm limit.
+`doc/datasheet.md` gives the thresholds in the three read modes by corner, and
+`doc/crossings.md` the benches at five crossings of the specification's ranges.
 
 ### Threshold margin
 
@@ -176,43 +197,123 @@ contains `skifuse_logic` itself and `skifuse_core_model`, which reads each colum
 equations:
 
     I_cell = (V_clamp + dV_clamp) / (R_fuse + R_access)
-    I_flip = V_clamp / (R_ref + R_access,ref) - (I_error,A - I_error,B) / 2
+    I_flip = V_clamp / (R_ref,mode + R_access,ref) - (I_error,A - I_error,B) / 2
 
 A cell reads 1 (blown) where I_cell < I_flip, and `dout` changes one access time after the
-word line rises. A read made while the bias settles (200 ns after `pd` falls), with `vdda`
-outside 1.62 to 1.98 V or with `ibias` under 5 uA gives unknown bits. The supply current
-`i_vdda` takes one value in power-down, between reads and while `rd` is high. A testbench
-sets the fuses with `set_fuse` and `set_word`; `doc/datasheet.md` says how to use it.
+word line rises. R_ref,mode is R_ref in a normal read, R_ref,low with `mlo` high and
+R_ref,high with `mhi` high; `mlo` wins where both are high, as in the reference branch. A
+read made while the bias settles (200 ns after `pd` falls), with `vdda` outside 1.62 to
+1.98 V or with `ibias` under 5 uA gives unknown bits. A testbench sets the fuses with
+`set_fuse` and `set_word`; `doc/datasheet.md` says how to use it.
 
-The `model` bench (`benches/model.py`) finds the parameters at each corner from operating
-points of the extracted column, the bias generator and the array (`benches/model_blocks.sp`),
+The supply current `i_vdda` is I_power-down while `pd` is high and I_idle while the core is
+awake between reads. While `rd` is high it follows the fuses on the selected word line:
+
+    I_read = I_read,rest + sum over the 16 columns of (I_read,column + G_cell x I_cell)
+
+I_read,column is a column's own current and G_cell the column's supply current per ampere of
+cell current, the mirror copies of the cell current included. The read figures hold each
+read's tail after `rd` falls, so I_idle is the current between reads once it has settled.
+
+### Read parameters
+
+The `model` bench (`benches/model.py`) finds the read parameters at each corner from
+operating points of the column, the bias generator and the array (`benches/model_blocks.sp`),
 none of them at the latch's flip point. The reference branch at the read state gives
-V_clamp and the reference current; the access device of one cell at that current gives
-R_access, and the replica is taken equal to it. With the bit line sinking exactly the
-reference current and A and B held at the equalise level, the clamp pair gives dV_clamp
-and the difference mirror its error currents. The access bench gives the access time.
-The bench then bisects the model's threshold over whole loads in Icarus
-(`benches/model_threshold.sv`), bisects the transistor threshold with the `threshold` deck
-without mismatch, and compares them. The same model compiles in Verilator
-(`make model-verilator`) and gives the same threshold at tt.
+V_clamp and the reference current in each read mode; the access device of one cell at each
+mode's reference current gives R_access, and the replica is taken equal to it, so each
+R_ref is the branch less the access device at that current. With the bit line sinking
+exactly the reference current and A and B held at the equalise level, the clamp pair gives
+dV_clamp and the difference mirror its error currents. The access bench gives the access
+time. The bench then bisects the model's threshold over whole loads in Icarus
+(`benches/model_threshold.sv`; in a margin mode each step is a load and then a verify in that mode, and the reading is the loaded bit turned by `margin_fail`), bisects the
+transistor threshold with the `threshold` deck in the same mode without mismatch, and
+compares them. A row's `mode` (0 normal, 1 margin low, 2 margin high) sets the read mode;
+`model_threshold` and `model_threshold_range` read in mode 0 and `model_threshold_margin`
+in modes 1 and 2. The same model compiles in Verilator (`make model-verilator`) and gives
+the same threshold at tt.
 
-Parameters and thresholds from the `model` bench of the CI run of 6d90d8a:
+Parameters and thresholds from the `model` bench of the CI run of 8d0a349 (extracted column,
+normal reads):
 
-| Corner | R_ref, kOhm | R_access, ohm | V_clamp, mV | dV_clamp, mV | I_error A / B, nA | Access, ns | Model threshold, kOhm | Transistor threshold, kOhm | Error, % |
+| Corner | R_ref, kOhm | R_ref,low / R_ref,high, kOhm | R_access, ohm | V_clamp, mV | I_error A / B, nA | Access, ns | Model threshold, kOhm | Transistor threshold, kOhm | Error, % |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 20.087 | 390.8 | 194.28 | 0.000 | 99.71 / 99.71 | 11.67 | 20.09 | 20.33 | -1.19 |
-| ss_cold | 22.048 | 389.0 | 200.15 | 0.000 | 85.34 / 85.34 | 15.61 | 22.05 | 21.69 | +1.64 |
-| ff_hot | 17.832 | 381.9 | 181.17 | -0.000 | 115.30 / 115.26 | 10.05 | 17.83 | 18.04 | -1.18 |
-| sf_hot | 23.624 | 486.2 | 223.65 | -0.000 | 115.63 / 115.61 | 12.07 | 23.62 | 23.91 | -1.21 |
-| fs_cold | 16.642 | 367.6 | 158.57 | -0.000 | 75.66 / 75.66 | 12.07 | 16.64 | 16.73 | -0.51 |
+| tt | 20.113 | 10.231 / 40.170 | 390.8 | 194.32 | 99.53 / 99.53 | 11.71 | 20.11 | 20.33 | -1.06 |
+| ss_cold | 22.079 | 11.214 / 44.097 | 389.0 | 200.19 | 85.18 / 85.18 | 15.61 | 22.08 | 21.46 | +2.89 |
+| ff_hot | 17.857 | 9.104 / 35.659 | 381.9 | 181.22 | 115.08 / 115.06 | 10.05 | 17.86 | 18.24 | -2.10 |
+| sf_hot | 23.644 | 12.034 / 47.231 | 486.2 | 223.68 | 115.49 / 115.46 | 12.09 | 23.64 | 23.91 | -1.13 |
+| fs_cold | 16.678 | 8.505 / 33.292 | 367.6 | 158.63 | 75.48 / 75.48 | 12.09 | 16.68 | 16.91 | -1.37 |
 
-With no mismatch the clamp pair and the two mirror halves match to within 0.1 uV and
-0.04 nA, so the model's threshold is the reference resistor at every corner, and the
-transistors' flip point lies within 1.7 % of it. The model leaves out the bit-line settling
-and the latch's dynamics; the difference was not broken down further. The model's supply
-currents (power-down, between reads, reading) are 3.1 nA, 1.22 mA and 1.24 mA at tt: 16 times
-the column's operating-point current plus the rest of the bench, without switching currents,
-the logic or the `ibias` pin. The wake bench's transient gives 0.24 uA in power-down at tt.
+dV_clamp is under 0.1 uV at every corner. R_ref,low holds the 0.2 kOhm of the margin-low
+switch XSL. With no mismatch the clamp pair and the two mirror halves match to within 0.1 uV
+and 0.03 nA, so the model's threshold is the reference resistor at every corner, and the
+transistors' flip point lies within 2.9 % of it in a normal read. The model leaves out the
+bit-line settling and the latch's dynamics.
+
+The margin modes, from the same run:
+
+| Corner | Margin low: model / transistors, kOhm | Error, % | Margin high: model / transistors, kOhm | Error, % |
+|---|---|---|---|---|
+| tt | 10.23 / 10.27 | -0.43 | 40.17 / 44.82 | -10.37 |
+| ss_cold | 11.21 / 11.08 | +1.18 | 44.10 / 43.86 | +0.55 |
+| ff_hot | 9.10 / 9.22 | -1.26 | 35.66 / 40.22 | -11.33 |
+| sf_hot | 12.03 / 12.22 | -1.51 | 47.23 / 53.88 | -12.34 |
+| fs_cold | 8.50 / 8.55 | -0.49 | 33.29 / 36.48 | -8.74 |
+
+At margin high the transistors carry the charge of the reference branch's inner nodes, which
+the model of settled currents cannot, and `model_threshold_margin` misses its 10 % at tt,
+ff_hot and sf_hot; it stays on the pending list (`doc/failures/model_margin_high_threshold.md`).
+
+### Supply parameters and their check
+
+The `supply` bench (`python3 benches/model.py supply`) takes the read parameters as above
+and the supply parameters from transients, never from operating points: an operating point
+can sit on a latch's balance point, and a supply current read in the first microseconds of
+a transient is the settling of its starting point. `benches/model_supply_blocks.sp` runs one
+column with its own supply source, with the bias generator, the timer, the 17 word-line
+drivers and the gates of the 15 other columns, through a load like the sequencer's (`pd` low
+for 1000 ns, 16 reads of 25 ns from 200 ns on, alternately on a 2 kOhm and a 200 kOhm fuse),
+and then from the awake state into power-down for 2 ms. From these:
+
+- I_power-down is 16 times the column's current plus the rest's, each averaged over the
+  last quarter of the 2 ms, which must agree with the quarter before within 5 %.
+- I_idle is 16 times the column's current plus the rest's over the last 50 ns before the
+  first read.
+- For reads 2 to 15, a read's cycle current is its `rd`-high average plus the average of
+  the low window after it, less the idle current. The intact and blown reads give
+  I_read,column and G_cell against the model's own I_cell at 2 kOhm and 200 kOhm; the rest's
+  average gives I_read,rest.
+
+The bench then runs the model in Icarus over a load of the all-intact array
+(`benches/model_load.sv`), integrating `i_vdda` from `pd` falling to `pd` rising, and reads
+its power-down current after the load. The transistor figures come from the whole core
+(`netlist/skifuse_core.sp` with the drawn column and the array, `benches/model_supply_core.sp`),
+its `pd`, `rd` and word lines driven from sources through 100 ohm: the power-down current
+straight from the awake state into power-down over 2 ms at a 1 % relative tolerance, flat by
+the same rule, at every corner (`model_power_down`, within 25 %), and where a row sets
+`load = 1` the average current over a load of the all-intact array (`model_load_current`,
+within 15 % at tt). The transient runs use Gear integration; see
+`doc/failures/power_down_transient_integration.md`.
+
+Figures from `signoff sim signoff/skifuse.toml supply` at the five corners on commit d0caf46
+(extracted column; the load runs at corners other than tt were asked for by `--corner` and
+judge no row):
+
+| Corner | I_power-down, nA | I_idle, mA | I_read,column, uA | I_read,rest, uA | G_cell | Core power-down, nA | Error, % | Model load, mA | Core load, mA | Error, % |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.334 | 1.215 | 84.04 | 111.3 | 1.235 | 3.332 | +0.06 | 1.954 | 1.887 | +3.54 |
+| ss_cold | 1.565 | 0.758 | 80.98 | 97.5 | 1.287 | 1.566 | -0.03 | 1.702 | 1.665 | +2.22 |
+| ff_hot | 362.2 | 1.889 | 100.83 | 128.0 | 1.239 | 362.2 | 0.00 | 2.433 | 2.314 | +5.16 |
+| sf_hot | 11.20 | 0.930 | 83.39 | 101.5 | 1.163 | 11.20 | -0.03 | 1.802 | 1.751 | +2.90 |
+| fs_cold | 1.897 | 0.941 | 79.12 | 96.0 | 1.320 | 1.898 | -0.09 | 1.675 | 1.626 | +3.00 |
+
+These power-down currents are settled ones, a few nanoamperes at tt. The wake bench reads
+0.24 uA at tt from 250 to 395 ns after the start of its transient, while the macro is still
+settling from its operating point, and the power-down row of the specification is held to
+that reading. The core's power-down current depends on its history by a few percent
+(after a load it settles about 5 % higher at tt, in the runs made while the bench was
+written). The model's load current is 2 to 5 % high, mostly from the first 100 ns of the
+load, where the bias is still settling and the model draws the settled idle current.
 
 ## Logic
 
@@ -275,8 +376,7 @@ Three benches check the logic.
 | `reset_to_normal` | reset with `margin_fail` set and `margin` 01 held: both outputs cleared, the boot load a normal load that reads `trim` normally, the next request a verify |
 | `margin_switches` | at every change: `mlo` and `mhi` low while `pd` is high, and high only in a verify of their mode; one rise for each verify |
 
-Figures of runs of the `logic` and `flow` benches (`signoff sim ... --corner tt`) outside
-CI, on the parent commit cabcd28 with the margin verify added: `failures = 0` and
+Figures of the `logic` and `flow` benches in the CI run of 8d0a349: `failures = 0` and
 `reset_unknown_outputs = 0`, with 0 of 282 output bits unknown on the RTL and on the netlist
 in 5 sequences, 2 of them verifies at margin low and 2 at margin high.
 
@@ -299,15 +399,16 @@ select, so the word lines cannot glitch after the clock tree is built
 
 ## Planted faults
 
-Each is a patch that `signoff` applies to a copy of the project; all four were caught in
-the CI run of 6d90d8a.
+Each is a patch that `signoff` applies to a copy of the project; the four of the macro were
+caught in the CI run of 8d0a349, and the layout fault in the drawn column's run.
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | The clamp replica's gate on `vssa`, in the schematic and the layout | `tests/faults/replica_gate_grounded.patch` | `access_blown`: no read gives a figure |
-| The reference resistor at half its length, in the schematic and the layout | `tests/faults/reference_half_length.patch` | `model_threshold_range`: 8.44 to 11.97 kOhm |
+| The two 10 kOhm reference segments at half their length, in the schematic and the layout | `tests/faults/reference_half_length.patch` | `model_threshold_range`: 8.59 to 12.15 kOhm, four corners of five outside |
 | One PMOS mirror finger wired across the common centroid, in the layout script | `tests/faults/mirror_finger_crossed.patch` | LVS of `column` |
-| The shadow register capturing one cycle early, in the RTL | `tests/faults/capture_one_cycle_early.patch` | `logic_bench`: 8 failed checks |
+| The shadow register capturing one cycle early, in the RTL | `tests/faults/capture_one_cycle_early.patch` | `logic_bench`: 17 failed checks |
+| A verify writing its margin reading into `trim`, in the RTL | `tests/faults/verify_captures_into_trim.patch` | `logic_bench`: 7 failed checks |
 
 ## Layout
 
@@ -375,7 +476,8 @@ make boot    # draws the column, builds the logic and runs one boot load of the 
 make test    # the measurement tests and the check of the generated netlists
 ```
 
-`make sim BENCH=threshold CORNER=ss_cold` runs one bench at one corner without mismatch, and
+`make sim BENCH=threshold CORNER=ss_cold` runs one bench at one corner without mismatch
+(`MODE=1` at margin low, `MODE=2` at margin high), and
 `make model` runs the model's threshold bench with its typical parameters (`PARAMETERS=`
 takes a file that the `model` bench wrote). `signoff run signoff/skifuse.toml` runs every
 row at every corner, and `signoff run signoff/skifuse_column.toml` checks the drawn column
@@ -388,25 +490,35 @@ runs the benches at the crossings of the specification's ranges (`doc/crossings.
 
 ## Benches
 
-Times are the wall time of each run at tt in the CI run of 6d90d8a, read from its run
-folders, with eight runs at a time on eight cores; other simulations outside CI shared the
-machine during that run, so they are somewhat long. Every ngspice run is single-thread.
+CPU minutes of each bench in the CI run of 8d0a349, summed over its runs from their run
+folders (every ngspice run is single-thread, so a run's wall time is its CPU time), except
+`supply`, which was reworked after that run and is given from its runs on commit d0caf46.
 
-| Bench | Circuit | Prints | Time at tt |
-|---|---|---|---|
-| `threshold` | one column with its bias generator, timer, word-line drivers, 16 cells and the gate loads of the other 15 columns; a bisection of 7 steps from a 10 to 40 kOhm bracket after a blown read, or in both orders with `orders=2` | `r_flip_kohm`, `offset_pct`, `headroom_mv`, `vcm_eq_mv`, and `history_shift_pct` with `orders=2` | 29 s a mismatch sample, 44 s with `orders=2` |
-| `access` | the same column reading blown, intact, blown, with `dout` preset opposite | `t_intact_ns`, `t_blown_ns`, `dout_hold_ok` | 3 s |
-| `wake` | the whole macro with the logic in d_cosim, held in reset, released just after a clock edge, through a full load | `i_pd_ua`, `t_wake_ns` | 4 min 48 s |
-| `boot` | the whole macro with the logic in d_cosim, one full load of pattern `pattern` | `bits_correct`, `i_avg_ma` | 4 min 20 s (pattern 0) |
-| `model` | command: operating points of the column, bias and array, the access deck, the model in Icarus and the threshold deck without mismatch | the parameters, `threshold_kohm`, `transistor_threshold_kohm`, `threshold_error_pct` | 27 s |
-| `logic` | command: the logic bench and the reset test in Icarus, after the flow's synthesis | `failures`, `reset_unknown_outputs` | 12 s |
-| `flow` | command: the stock OpenROAD flow and one timing run for each library | `route_violations`, setup and hold slack at each library, `logic_area_um2`, `logic_power_mw` | 2 min 52 s |
+| Bench | Circuit | Prints | Runs in CI | CPU, min |
+|---|---|---|---|---|
+| `threshold` | one column with its bias generator, timer, word-line drivers, 16 cells and the gate loads of the other 15 columns; a bisection of 7 steps from a 10 to 40 kOhm bracket (scaled by 0.5 at margin low and 2 at margin high, `mode`) after a blown read, or in both orders with `orders=2` | `r_flip_kohm`, `offset_pct`, `headroom_mv`, `vcm_eq_mv`, and `history_shift_pct` with `orders=2` | 251 | 100.0 |
+| `access` | the same column reading blown, intact, blown, with `dout` preset opposite | `t_intact_ns`, `t_blown_ns`, `dout_hold_ok` | 5 | 0.3 |
+| `modes` | the same column reading 8, 13, 30 and 50 kOhm fuses in the mode `mode`, each after a read of the other bit | `bits_correct` | 15 | 2.1 |
+| `wake` | the whole macro with the logic in d_cosim, held in reset, released just after a clock edge, through a full load | `i_pd_ua`, `t_wake_ns` | 5 | 20.3 |
+| `boot` | the whole macro with the logic in d_cosim, one full load of pattern `pattern` | `bits_correct`, `i_avg_ma` | 12 | 43.4 |
+| `model` | command: operating points of the column, bias and array, the access deck, the model in Icarus and the threshold deck without mismatch, in the read mode `mode` | the parameters, `threshold_kohm`, `transistor_threshold_kohm`, `threshold_error_pct` | 15 | 7.0 |
+| `supply` | command: transients of the column and the other blocks into power-down and through a load, the model in Icarus over a load, and the whole core into power-down, or through a load with `load=1` | the supply parameters, `power_down_error_pct`, `load_error_pct` | 6 | about 15 (45.6 before the rework) |
+| `logic` | command: the logic bench and the reset test in Icarus, after the flow's synthesis | `failures`, `reset_unknown_outputs` | 1 | 0.2 |
+| `flow` | command: the stock OpenROAD flow and one timing run for each library | `route_violations`, setup and hold slack at each library, `logic_area_um2`, `logic_power_mw` | 1 | 4.8 |
 
-The whole CI run of commit 6d90d8a took 24 minutes on 8 cores and 140.7 CPU minutes in all
-(user and system time of `.ci/run`: 8319.6 s and 120.0 s), within the 200 CPU minutes that
-let it finish within 120 minutes on a 2-core machine. Most of it goes to the 210 threshold runs (five corners of
-40 mismatch samples and five runs of both orders) and the 17 whole-macro runs of `boot`
-and `wake`.
+The CI run of 8d0a349 took 33 minutes on 8 cores and 227.1 CPU minutes in all (user and
+system time of `.ci/run`: 13426.7 s and 196.4 s), over the 200 CPU minutes that let CI finish
+within 120 minutes on a 2-core machine. The `supply` bench then took 45.6 of them, because its
+whole-core power-down run first went through a full load and both tt runs slept for 2 ms.
+The power-down run now starts from the awake state at a 1 % relative tolerance (the flat
+current within 0.03 % of the 0.1 % run at tt and fs_cold, in half the time points), and the
+load run leaves the power-down to the run without it: on commit d0caf46 a power-down run took
+1.7 to 2.5 minutes a corner and a load run 4.7, which brings the sum to about 197 CPU
+minutes. The whole-macro decks use KLU, which gave the figures of the default solver at tt
+in 60 % of its CPU time (boot pattern 2: 1.8724 mA both; wake: 0.23867 against 0.238672 uA
+and 399.08 ns both). KLU gave the threshold deck nothing, and a 0.25 ns step neither saved
+time nor kept one sample's flip point, so the threshold runs are as before; the margin rows
+add 46 of them.
 
 ## Repository
 

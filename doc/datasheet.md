@@ -12,8 +12,10 @@ itself. The difference currents drive the two nodes of a clocked latch, after th
 comparator of Kaya and Zeki (A High-Speed CMOS Current Comparator Suitable for Algorithmic
 Analog-to-Digital Converters, section 2).
 
-Every figure below comes from the clean-clone CI run of commit 6d90d8a (`.ci/run`), except
-the waveform plots, which are single runs of the same decks at tt (`make plots`). Figures
+Every figure below comes from the clean-clone CI run of commit 8d0a349 (`.ci/run`), except
+the settled power-down and supply figures, from the `supply` bench on commit d0caf46, and
+the waveform plots, which are single runs of the same decks at tt (`make plots`) from an
+earlier commit with the one-piece reference. Figures
 marked *extracted* were simulated with the drawn column's extraction (devices and wire
 capacitance) and the rest of the macro as schematic, *layout* ones were measured on the
 drawn column, *model* ones come from the real-number model, and *flow* ones from the
@@ -171,39 +173,46 @@ their matching extremes) and, where stated, 40 mismatch samples at each.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| Read threshold | every corner and mismatch sample | 15.51 | 20.31 | 26.65 | 12 to 32 | kOhm | extracted |
-| Read threshold, no mismatch | every corner, after a blown and after an intact read | 16.73 | 20.33 | 23.91 | 12 to 32 | kOhm | extracted |
-| Read threshold, sigma over mean | 40 samples at each corner | 4.07 | 4.21 | 4.98 | | % | extracted |
-| Threshold offset, sigma | 40 samples at tt | | 3.52 | | at most 5 | % of I_ref | extracted |
-| Threshold offset, sigma | 40 samples at each other corner | 3.50 | | 4.00 | | % of I_ref | extracted |
-| Threshold offset, mean of 40 samples | each corner | -1.29 | -0.85 | +1.06 | | % of I_ref | extracted |
-| Read access, intact fuse | word line to `dout` | 9.87 | 11.58 | 15.60 | at most 20 | ns | extracted |
-| Read access, blown fuse | word line to `dout` | 10.04 | 11.67 | 15.61 | at most 20 | ns | extracted |
+| Read threshold | every corner and mismatch sample | 15.51 | 20.22 | 26.08 | 12 to 32 | kOhm | extracted |
+| Read threshold, no mismatch | every corner, after a blown and after an intact read | 16.91 | 20.33 | 24.17 | 12 to 32 | kOhm | extracted |
+| Read threshold, sigma over mean | 40 samples at each corner | 3.58 | 4.07 | 4.15 | | % | extracted |
+| Margin-low threshold | 10 samples at fs_cold and sf_hot, none elsewhere | 8.01 | 10.27 | 12.49 | 6 to 16 | kOhm | extracted |
+| Margin-high threshold | 10 samples at fs_cold and sf_hot, none elsewhere | 31.35 | 44.82 | 56.26 | 24 to 64 | kOhm | extracted |
+| Threshold offset, sigma | 40 samples at tt | | 3.39 | | at most 5 | % of I_ref | extracted |
+| Threshold offset, sigma | 40 samples at each other corner | 3.03 | | 3.40 | | % of I_ref | extracted |
+| Threshold offset, mean of 40 samples | each corner | -0.32 | -0.22 | +4.11 | | % of I_ref | extracted |
+| Read access, intact fuse | word line to `dout` | 9.87 | 11.60 | 15.59 | at most 20 | ns | extracted |
+| Read access, blown fuse | word line to `dout` | 10.05 | 11.71 | 15.61 | at most 20 | ns | extracted |
 | Wake-up | release of `rst_n` to word 0 in `trim` | 399.1 | 399.1 | 399.1 | at most 500 | ns | extracted |
-| Power-down current | `vdda` and the `ibias` pin | 0.19 | 0.24 | 0.62 | at most 1 | uA | extracted |
-| Boot-load current | `vdda`, all fuses intact, tt | | 1.87 | | at most 6 | mA | extracted |
-| Logic current during a load | typical library, 20 MHz | | 0.58 | | | mA | flow, estimate |
-| Column area | 40.00 x 107.16 um | | 4286.4 | | | um2 | layout |
-| Logic cell area | sky130_fd_sc_hd | | 15327 | | | um2 | flow |
-| Model threshold against transistors | each corner, magnitude | 0.51 | 1.19 | 1.64 | at most 10 | % | model |
+| Power-down current | `vdda` and the `ibias` pin, 250 to 395 ns into the wake bench | 0.19 | 0.24 | 0.63 | at most 1 | uA | extracted |
+| Power-down current, settled | `vdda`, whole core, flat after 2 ms | 0.0016 | 0.0033 | 0.362 | | uA | extracted |
+| Boot-load current | `vdda`, all fuses intact, tt | | 1.89 | | at most 6 | mA | extracted |
+| Logic current during a load | typical library, 20 MHz | | 0.74 | | | mA | flow, estimate |
+| Column area | 40.00 x 117.06 um | | 4682.4 | | | um2 | layout |
+| Logic cell area | sky130_fd_sc_hd | | 17631 | | | um2 | flow |
+| Model threshold against transistors | each corner, normal reads, magnitude | 1.06 | 1.06 | 2.89 | at most 10 | % | model |
 
 The threshold over the 40 mismatch samples of each corner, with the window that the mean
 plus and minus 4.5 sigma spans (a column of 16 needs the window to hold far into the tail):
 
 | Corner | Least, kOhm | Mean, kOhm | Greatest, kOhm | Sigma / mean | Mean - 4.5 sigma, kOhm | Mean + 4.5 sigma, kOhm |
 |---|---|---|---|---|---|---|
-| tt | 18.64 | 20.31 | 22.65 | 4.21 % | 16.46 | 24.16 |
-| ss_cold | 20.33 | 21.78 | 24.44 | 4.25 % | 17.61 | 25.95 |
-| ff_hot | 16.55 | 17.92 | 20.33 | 4.98 % | 13.91 | 21.94 |
-| sf_hot | 22.17 | 24.02 | 26.65 | 4.07 % | 19.62 | 28.43 |
-| fs_cold | 15.51 | 16.84 | 18.84 | 4.25 % | 13.61 | 20.06 |
+| tt | 18.84 | 20.22 | 22.41 | 4.07 % | 16.52 | 23.92 |
+| ss_cold | 19.89 | 21.09 | 22.90 | 3.60 % | 17.67 | 24.51 |
+| ff_hot | 16.55 | 17.98 | 19.68 | 3.92 % | 14.80 | 21.15 |
+| sf_hot | 22.41 | 23.73 | 26.08 | 3.58 % | 19.92 | 27.55 |
+| fs_cold | 15.51 | 16.65 | 18.44 | 4.15 % | 13.54 | 19.75 |
 
 Typical is the tt corner (the mean of its 40 samples for the threshold). The wake-up time is
 set by the logic's clock cycles, so it is the same at every corner. The offset sigmas and
-means at single corners come from the threshold runs' logs. The logic's current is the
-flow's power estimate (1.05 mW at 1.8 V, inputs toggling once in ten cycles); the logic is
-not simulated in ngspice. Only one column's read path is drawn, and the extraction holds
-devices and wire capacitance, not wire resistance.
+means at single corners come from the threshold runs' logs. The mean offset at ss_cold,
++4.11 %, is over the project's own 1.5 % and stays open (the read threshold there is 3.2 %
+under the one-piece reference's 21.78 kOhm, and still inside the window). The settled
+power-down currents come from the `supply` bench on commit d0caf46; the wake bench's
+figure, which the power-down limit judges, is read while the macro still settles from its
+operating point. The logic's current is the flow's power estimate (1.33 mW at 1.8 V, inputs
+toggling once in ten cycles); the logic is not simulated in ngspice. Only one column's read
+path is drawn, and the extraction holds devices and wire capacitance, not wire resistance.
 
 ## Using the model
 
@@ -216,12 +225,16 @@ column, a read compares
 
 with the flip current
 
-    I_flip = V_clamp / (R_ref + R_access,ref) - (I_error,A - I_error,B) / 2
+    I_flip = V_clamp / (R_ref,mode + R_access,ref) - (I_error,A - I_error,B) / 2
 
 and `dout` is 1 (blown) where I_cell < I_flip, one access time after the word line rises.
+R_ref,mode is R_ref in a load and R_ref,low or R_ref,high in a verify at margin low or high.
 A read that is not defined (the bias within 200 ns of `pd` falling, `vdda` outside 1.62 to
 1.98 V, `ibias` under 5 uA, or a word line moving before the strobe) gives unknown bits,
-which reach `trim`. The supply current `i_vdda` takes one value for each mode.
+which reach `trim`, or make `margin_fail` unknown in a verify. The supply current `i_vdda`
+is the settled power-down current while `pd` is high and the idle current between reads;
+while `rd` is high each column adds its own current and 1.16 to 1.32 times its cell current,
+so a read draws more where fuses are intact.
 
 The testbench sets the fuses with `dut.set_fuse(word, column, ohms)` or
 `dut.set_word(word, bits, blown_ohms, intact_ohms)`; every fuse starts intact at 2 kOhm.
@@ -233,16 +246,20 @@ and in Verilator (`--binary --timing`), and both give the same threshold.
 Thresholds of the model with the parameters of each corner, against the transistors
 without mismatch, from the `model` bench:
 
-| Corner | Model, kOhm | Transistors, kOhm | Error, % |
-|---|---|---|---|
-| tt | 20.09 | 20.33 | -1.19 |
-| ss_cold | 22.05 | 21.69 | +1.64 |
-| ff_hot | 17.83 | 18.04 | -1.18 |
-| sf_hot | 23.62 | 23.91 | -1.21 |
-| fs_cold | 16.64 | 16.73 | -0.51 |
+| Corner | Normal: model / transistors, kOhm | Error, % | Margin low, error, % | Margin high, error, % |
+|---|---|---|---|---|
+| tt | 20.11 / 20.33 | -1.06 | -0.43 | -10.37 |
+| ss_cold | 22.08 / 21.46 | +2.89 | +1.18 | +0.55 |
+| ff_hot | 17.86 / 18.24 | -2.10 | -1.26 | -11.33 |
+| sf_hot | 23.64 / 23.91 | -1.13 | -1.51 | -12.34 |
+| fs_cold | 16.68 / 16.91 | -1.37 | -0.49 | -8.74 |
 
-The model has no mismatch. The offset sigma above, 3.52 % of the reference current at tt,
-moves a single cell's threshold by about the same share.
+The model places the margin-high threshold at the resistors' value and lies up to 12.3 %
+under the transistors there (see Margin verify). Its power-down current agrees with a settled
+transient of the whole core within 0.1 %, and its average current over a load of the
+all-intact array lies 2.2 to 5.2 % above the core's. The model has no mismatch. The offset
+sigma above, 3.39 % of the reference current at tt, moves a single cell's threshold by about
+the same share.
 
 ## Plots
 
