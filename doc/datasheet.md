@@ -14,8 +14,9 @@ Analog-to-Digital Converters, section 2).
 
 Every figure below comes from the clean-clone CI run of commit 8d0a349 (`.ci/run`), except
 the settled power-down and supply figures, from the `supply` bench on commit d0caf46, and
-the waveform plots, which are single runs of the same decks at tt (`make plots`) from an
-earlier commit with the one-piece reference. Figures
+the waveform plots, which are single runs of the same decks at tt by `make plots` on commit
+2cff543, whose circuit and decks are those of 8d0a349 (the plots' captions name the CI run
+whose threshold values the threshold plot shows). Figures
 marked *extracted* were simulated with the drawn column's extraction (devices and wire
 capacitance) and the rest of the macro as schematic, *layout* ones were measured on the
 drawn column, *model* ones come from the real-number model, and *flow* ones from the
