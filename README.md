@@ -113,9 +113,9 @@ The project's own rows, from the same run:
 | `offset_sigma_kept`: offset sigma at tt held at the 2.40 % of the first schematic | at most 2.40 % | 3.39 % | tt | missed, pending |
 | `dout_hold`: `dout` holds through the equalise edge | 1 | 1 | every corner | met |
 | `threshold_margin_low`: margin-low threshold, 10 samples at fs_cold and sf_hot | 6 to 16 kOhm | 8.01 kOhm (greatest 12.49) | fs_cold, sample 1 | met |
-| `threshold_margin_low_corners`: the same without mismatch at tt, ss_cold, ff_hot | 6 to 16 kOhm | 9.22 kOhm (greatest 11.08) | ff_hot | met |
+| `threshold_margin_low_corners`: the same without mismatch at tt, ss_cold, ff_hot (`model` bench's transistor bisection) | 6 to 16 kOhm | 9.22 kOhm (greatest 11.08) | ff_hot | met |
 | `threshold_margin_high`: margin-high threshold, 10 samples at fs_cold and sf_hot | 24 to 64 kOhm | 31.35 kOhm (greatest 56.26) | fs_cold, sample 10 | met |
-| `threshold_margin_high_corners`: the same without mismatch at tt, ss_cold, ff_hot | 24 to 64 kOhm | 40.22 kOhm (greatest 44.82) | ff_hot | met |
+| `threshold_margin_high_corners`: the same without mismatch at tt, ss_cold, ff_hot (`model` bench's transistor bisection) | 24 to 64 kOhm | 40.22 kOhm (greatest 44.82) | ff_hot | met |
 | `mode_reads`: 8, 13, 30 and 50 kOhm fuses read in each mode at every corner | 8 of 8 | 7 | sf_hot, margin high | missed, pending |
 | `model_threshold_range`: threshold of the model | 12 to 32 kOhm | 16.68 kOhm (greatest 23.64) | fs_cold | met, model |
 | `model_threshold_margin`: model against transistors at margin low and high | at most 10 % | 12.34 % | sf_hot, margin high | missed, pending |
@@ -490,35 +490,36 @@ runs the benches at the crossings of the specification's ranges (`doc/crossings.
 
 ## Benches
 
-CPU minutes of each bench in the CI run of 8d0a349, summed over its runs from their run
-folders (every ngspice run is single-thread, so a run's wall time is its CPU time), except
-`supply`, which was reworked after that run and is given from its runs on commit d0caf46.
+CPU minutes of each bench in the clean-clone CI run of d9ff5d2, summed over its runs from
+their run folders (every ngspice run is single-thread, so a run's wall time is its CPU time).
 
 | Bench | Circuit | Prints | Runs in CI | CPU, min |
 |---|---|---|---|---|
-| `threshold` | one column with its bias generator, timer, word-line drivers, 16 cells and the gate loads of the other 15 columns; a bisection of 7 steps from a 10 to 40 kOhm bracket (scaled by 0.5 at margin low and 2 at margin high, `mode`) after a blown read, or in both orders with `orders=2` | `r_flip_kohm`, `offset_pct`, `headroom_mv`, `vcm_eq_mv`, and `history_shift_pct` with `orders=2` | 251 | 100.0 |
+| `threshold` | one column with its bias generator, timer, word-line drivers, 16 cells and the gate loads of the other 15 columns; a bisection of 7 steps from a 10 to 40 kOhm bracket (scaled by 0.5 at margin low and 2 at margin high, `mode`) after a blown read, or in both orders with `orders=2` | `r_flip_kohm`, `offset_pct`, `headroom_mv`, `vcm_eq_mv`, and `history_shift_pct` with `orders=2` | 251 | 108.7 |
 | `access` | the same column reading blown, intact, blown, with `dout` preset opposite | `t_intact_ns`, `t_blown_ns`, `dout_hold_ok` | 5 | 0.3 |
-| `modes` | the same column reading 8, 13, 30 and 50 kOhm fuses in the mode `mode`, each after a read of the other bit | `bits_correct` | 15 | 2.1 |
-| `wake` | the whole macro with the logic in d_cosim, held in reset, released just after a clock edge, through a full load | `i_pd_ua`, `t_wake_ns` | 5 | 20.3 |
-| `boot` | the whole macro with the logic in d_cosim, one full load of pattern `pattern` | `bits_correct`, `i_avg_ma` | 12 | 43.4 |
-| `model` | command: operating points of the column, bias and array, the access deck, the model in Icarus and the threshold deck without mismatch, in the read mode `mode` | the parameters, `threshold_kohm`, `transistor_threshold_kohm`, `threshold_error_pct` | 15 | 7.0 |
-| `supply` | command: transients of the column and the other blocks into power-down and through a load, the model in Icarus over a load, and the whole core into power-down, or through a load with `load=1` | the supply parameters, `power_down_error_pct`, `load_error_pct` | 6 | about 15 (45.6 before the rework) |
+| `modes` | the same column reading 8, 13, 30 and 50 kOhm fuses in the mode `mode`, each after a read of the other bit | `bits_correct` | 15 | 2.5 |
+| `wake` | the whole macro with the logic in d_cosim, held in reset, released just after a clock edge, through a full load | `i_pd_ua`, `t_wake_ns` | 5 | 21.1 |
+| `boot` | the whole macro with the logic in d_cosim, one full load of pattern `pattern` | `bits_correct`, `i_avg_ma` | 12 | 45.5 |
+| `model` | command: operating points of the column, bias and array, the access deck, the model in Icarus and the threshold deck without mismatch, in the read mode `mode` | the parameters, `threshold_kohm`, `transistor_threshold_kohm`, `threshold_error_pct` | 15 | 8.0 |
+| `supply` | command: transients of the column and the other blocks into power-down and through a load, the model in Icarus over a load, and the whole core into power-down, or through a load with `load=1` | the supply parameters, `power_down_error_pct`, `load_error_pct` | 6 | 15.2 |
 | `logic` | command: the logic bench and the reset test in Icarus, after the flow's synthesis | `failures`, `reset_unknown_outputs` | 1 | 0.2 |
-| `flow` | command: the stock OpenROAD flow and one timing run for each library | `route_violations`, setup and hold slack at each library, `logic_area_um2`, `logic_power_mw` | 1 | 4.8 |
+| `flow` | command: the stock OpenROAD flow and one timing run for each library | `route_violations`, setup and hold slack at each library, `logic_area_um2`, `logic_power_mw` | 1 | 5.6 |
 
-The CI run of 8d0a349 took 33 minutes on 8 cores and 227.1 CPU minutes in all (user and
-system time of `.ci/run`: 13426.7 s and 196.4 s), over the 200 CPU minutes that let CI finish
-within 120 minutes on a 2-core machine. The `supply` bench then took 45.6 of them, because its
-whole-core power-down run first went through a full load and both tt runs slept for 2 ms.
-The power-down run now starts from the awake state at a 1 % relative tolerance (the flat
-current within 0.03 % of the 0.1 % run at tt and fs_cold, in half the time points), and the
-load run leaves the power-down to the run without it: on commit d0caf46 a power-down run took
-1.7 to 2.5 minutes a corner and a load run 4.7, which brings the sum to about 197 CPU
-minutes. The whole-macro decks use KLU, which gave the figures of the default solver at tt
-in 60 % of its CPU time (boot pattern 2: 1.8724 mA both; wake: 0.23867 against 0.238672 uA
-and 399.08 ns both). KLU gave the threshold deck nothing, and a 0.25 ns step neither saved
-time nor kept one sample's flip point, so the threshold runs are as before; the margin rows
-add 46 of them.
+That run took 31 minutes on 8 cores and 211.2 CPU minutes in all (user and system time of
+`.ci/run`: 12464.7 s and 208.0 s), over the 200 CPU minutes that let CI finish within 120
+minutes on a 2-core machine. The same work ran about 8 % faster per run in the CI run of
+8d0a349 (threshold 23.9 s a run against 26.0 s), which would have given about 196. Since
+that run the margin rows without mismatch at tt, ss_cold and ff_hot take the `model` bench's
+transistor bisection, which runs there anyway, and 6 threshold runs (about 2.6 CPU minutes)
+are gone; nothing else was cut, and CI stays near the limit. The `supply` bench took 45.6 CPU
+minutes in the run of 8d0a349, when its whole-core power-down run first went through a full
+load and both tt runs slept for 2 ms; the power-down run now starts from the awake state at a
+1 % relative tolerance (the flat current within 0.03 % of the 0.1 % run at tt and fs_cold, in
+half the time points), and the load run leaves the power-down to the run without it. The
+whole-macro decks use KLU, which gave the figures of the default solver at tt in 60 % of its
+CPU time (boot pattern 2: 1.8724 mA both; wake: 0.23867 against 0.238672 uA and 399.08 ns
+both). KLU gave the threshold deck nothing, and a 0.25 ns step neither saved time nor kept
+one sample's flip point, so the threshold runs are as before; the margin rows add 40 of them.
 
 ## Repository
 
