@@ -24,12 +24,12 @@ XNA rx wlr ref_source vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 * between reads, and at margin high their charge drains through the branch during the
 * read and raises the threshold by about 0.3 % per fF, so their junctions are kept small.
 XSL rm1 mlo rx vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.2 kOhm, only in series with the margin-low 10 kOhm
-XSN rm2 mhi_n rx vssa sky130_fd_pr__nfet_01v8 w=28 l=0.15 ad=4.06 as=8.12 pd=14.58 ps=29.16 $ 33 ohm at sf_hot, 0.17 % of 20 kOhm; two fingers, rm2 on the shared drain
+XSN rm2 mhi_n rx vssa sky130_fd_pr__nfet_01v8 w=28 l=0.15 ad=4.06 as=8.12 pd=14.58 ps=29.16 $ 33 ohm at sf_hot, 0.17 % of 20 kOhm; drawn as seven fingers of W 4
 
 * NORMAL-MODE GATE
 * rx and rm2 fall by 0.3 V as each read starts and kick the gate of XSN through its 28 um
-* of overlap. A minimum inverter let mhi_n move with them, which moved a margin-high sample
-* at sf_hot from 53.9 to 64.1 kOhm, so the gate is held firmly.
+* of overlap, so the gate is held by a W 4 inverter. With a minimum one the extracted column
+* read one bisection step lower at ss_cold without mismatch (21.23 against 21.46 kOhm).
 XPH mhi_n mhi vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two fingers
 XNH mhi_n mhi vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two fingers
 .ends

@@ -22,5 +22,6 @@ schematic, without mismatch:
 
 Fix: XSL is only in series with the margin-low segment, where its 0.2 kOhm is 2 % of a
 window that spans a factor of 2.7, so it shrinks to W 4. XSN sets the normal reference and
-keeps W 28, drawn as two fingers with rm2 on the shared drain. Margin low is not affected:
+keeps W 28. In the schematic rm2 takes the shared drain of two fingers; the layout draws it
+as seven fingers of W 4 with rm2 on four of the eight diffusion strips. Margin low is not affected:
 its branch node is tied to rx through the switch.
