@@ -3,7 +3,7 @@ CORNER ?= tt
 # The kit comes from the environment, and only targets that use it stop without it.
 KIT_ROOT = $(or $(PDK_ROOT),$(error PDK_ROOT is not set; it must name the folder that holds sky130A))
 
-.PHONY: all rtl model model-verilator generated check-generated test boot sim signoff layout layout-plot plots crossings budget budget-report budget-samples clean
+.PHONY: all rtl model model-verilator generated check-generated port-drivers test boot sim signoff layout layout-plot plots crossings budget budget-report budget-samples clean
 
 all: rtl
 
@@ -44,6 +44,14 @@ generated:
 
 check-generated: generated
 	git diff --exit-code -- netlist/bitcell_column.sp netlist/fuse_array.sp benches/fuse_patterns.sp
+
+# The cells that the routed logic puts on the core outputs, for the benches, from a flow run
+# in FLOW_RUN. The flow bench fails its row flow_port_cells while this file is out of date.
+FLOW_RUN ?= build/flow
+
+port-drivers:
+	bash flow/run.sh $(FLOW_RUN)
+	python3 flow/port_drivers.py write $(FLOW_RUN)/results/sky130hd/skifuse_logic/base/6_final.v benches/port_drivers.sp
 
 # TESTS
 

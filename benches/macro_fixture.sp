@@ -4,7 +4,7 @@
 .include netlist/skifuse_core.sp
 .include benches/fuse.sp
 .include benches/fuse_patterns.sp
-.include benches/logic_if.sp
+.include benches/port_drivers.sp
 
 * SUPPLIES
 vsup vsrc 0 {vdd}
@@ -83,11 +83,12 @@ alogic [margin1_q margin0_q dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout
 + trim15 trim14 trim13 trim12 trim11 trim10 trim9 trim8 trim7 trim6 trim5 trim4 trim3 trim2
 + trim1 trim0] logic
 
-* STANDARD-CELL DRIVERS AND CORE
-xif vccd 0 pd_d rd_d mlo_d mhi_d wl_n_d0 wl_n_d1 wl_n_d2 wl_n_d3 wl_n_d4 wl_n_d5 wl_n_d6 wl_n_d7 wl_n_d8
+* PORT CELLS AND CORE
+* The routed logic's own cells on its core outputs
+xports vccd 0 pd_d rd_d mlo_d mhi_d wl_n_d0 wl_n_d1 wl_n_d2 wl_n_d3 wl_n_d4 wl_n_d5 wl_n_d6 wl_n_d7 wl_n_d8
 + wl_n_d9 wl_n_d10 wl_n_d11 wl_n_d12 wl_n_d13 wl_n_d14 wl_n_d15 wl_n_d16 pd rd mlo mhi wl_n0 wl_n1
 + wl_n2 wl_n3 wl_n4 wl_n5 wl_n6 wl_n7 wl_n8 wl_n9 wl_n10 wl_n11 wl_n12 wl_n13 wl_n14 wl_n15
-+ wl_n16 logic_if
++ wl_n16 port_drivers
 xcore vdda 0 ibias pd rd mlo mhi wl_n0 wl_n1 wl_n2 wl_n3 wl_n4 wl_n5 wl_n6 wl_n7 wl_n8 wl_n9 wl_n10
 + wl_n11 wl_n12 wl_n13 wl_n14 wl_n15 wl_n16 dout_a0 dout_a1 dout_a2 dout_a3 dout_a4 dout_a5
 + dout_a6 dout_a7 dout_a8 dout_a9 dout_a10 dout_a11 dout_a12 dout_a13 dout_a14 dout_a15

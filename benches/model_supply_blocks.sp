@@ -2,6 +2,7 @@
 .include netlist/column.sp
 .include netlist/bias_generator.sp
 .include netlist/sense_timer.sp
+.include netlist/read_driver.sp
 .include netlist/wordline_driver.sp
 .include netlist/bitcell_column.sp
 .include benches/fuse.sp
@@ -15,9 +16,12 @@ vcolumn vdda column_vdda 0
 rib1 vdda ib1 6k $ stands in for 15 column bias inputs near vdda - 0.9 V
 
 * MACRO BLOCKS
-* The timer, the 17 word-line drivers and the gates of the 15 other columns, as in the core
+* The strobe driver, the timer, the 17 word-line drivers and the 15 other columns' loads, as in
+* the core
 xbg 0 ibias pd ib0 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ibt bias_generator
-xtimer vdda 0 pd rd ibt eq eq_n sae sae_n sense_timer
+xrd vdda 0 rd rd_bus read_driver
+cwire_rd rd_bus 0 60f
+xtimer vdda 0 pd rd_bus ibt eq eq_n sae sae_n sense_timer
 xdr vdda 0 wl_n16 wlr wordline_driver
 xd0 vdda 0 wl_n0 wl0 wordline_driver
 xd1 vdda 0 wl_n1 wl1 wordline_driver
@@ -35,12 +39,44 @@ xd12 vdda 0 wl_n12 wl12 wordline_driver
 xd13 vdda 0 wl_n13 wl13 wordline_driver
 xd14 vdda 0 wl_n14 wl14 wordline_driver
 xd15 vdda 0 wl_n15 wl15 wordline_driver
-xload vdda 0 pd rd mlo mhi eq eq_n sae sae_n wlr wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10
-+ wl11 wl12 wl13 wl14 wl15 column_load
+* word-line wire as in the core
+cwire_wl0 wl0 0 84f
+cwire_wl1 wl1 0 84f
+cwire_wl2 wl2 0 84f
+cwire_wl3 wl3 0 84f
+cwire_wl4 wl4 0 84f
+cwire_wl5 wl5 0 84f
+cwire_wl6 wl6 0 84f
+cwire_wl7 wl7 0 84f
+cwire_wl8 wl8 0 84f
+cwire_wl9 wl9 0 84f
+cwire_wl10 wl10 0 84f
+cwire_wl11 wl11 0 84f
+cwire_wl12 wl12 0 84f
+cwire_wl13 wl13 0 84f
+cwire_wl14 wl14 0 84f
+cwire_wl15 wl15 0 84f
+xload vdda 0 pd rd_bus mlo mhi eq eq_n sae sae_n wlr column_load
+xwload0 0 wl0 word_line_load
+xwload1 0 wl1 word_line_load
+xwload2 0 wl2 word_line_load
+xwload3 0 wl3 word_line_load
+xwload4 0 wl4 word_line_load
+xwload5 0 wl5 word_line_load
+xwload6 0 wl6 word_line_load
+xwload7 0 wl7 word_line_load
+xwload8 0 wl8 word_line_load
+xwload9 0 wl9 word_line_load
+xwload10 0 wl10 word_line_load
+xwload11 0 wl11 word_line_load
+xwload12 0 wl12 word_line_load
+xwload13 0 wl13 word_line_load
+xwload14 0 wl14 word_line_load
+xwload15 0 wl15 word_line_load
 
 * COLUMN
 * Even words intact and odd words blown, so the load reads both in turn.
-xcol column_vdda 0 pd ib0 rd eq eq_n sae sae_n wlr mlo mhi bl rl 0 dout column
+xcol column_vdda 0 pd ib0 rd_bus eq eq_n sae sae_n wlr mlo mhi bl rl 0 dout column
 xcells 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl rl bitcell_column
 + r0=2k r1=200k r2=2k r3=200k r4=2k r5=200k r6=2k r7=200k r8=2k r9=200k r10=2k r11=200k r12=2k r13=200k r14=2k r15=200k
 cdout dout 0 20f $ logic input and wire

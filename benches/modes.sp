@@ -3,6 +3,7 @@
 .param rf0=200k rf1=8k rf2=2k
 .param mode = 0
 .include benches/column_fixture.sp
+.include benches/column_sources.sp
 
 .save v(vdda) v(sentinel) v(dout)
 .csparam mode = {mode}

@@ -5,6 +5,7 @@
 .param rf0=2k rf1=200k rf2=20k
 .param mode = 0
 .include benches/column_fixture.sp
+.include benches/column_sources.sp
 
 .save v(vdda) v(sentinel) v(dout) v(sae) v(equalise) i(vref_source) @r.xcells.xf2.rbody[i]
 .save v(xcol.a) v(xcol.b)

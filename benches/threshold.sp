@@ -4,6 +4,7 @@
 .param rf0=2k rf1=200k rf2=20k
 .param mode = 0
 .include benches/column_fixture.sp
+.include benches/column_sources.sp
 
 * Order 1 reads intact then blown before the cell under test; orders = 2 repeats the
 * bisection after blown then intact, for the history shift.

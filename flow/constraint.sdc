@@ -15,6 +15,14 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
+# CORE LOADS
+# Charge drawn over one edge by each core input that runs across the 16 columns, in the
+# whole core at tt, so that the port cells are sized for it. rd and wl_n each enter one
+# driver in the core and take about 10 fF, as every other output.
+set_load 0.30 [get_ports pd]
+set_load 0.17 [get_ports mlo]
+set_load 0.33 [get_ports mhi]
+
 # INPUTS
 set_input_delay -clock rd -max 20 [get_ports dout*]
 set_input_delay -clock rd -min 0 [get_ports dout*]

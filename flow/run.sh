@@ -102,3 +102,9 @@ done
 
 python3 "$flow/read_reports.py" --route "$logs/5_2_route.json" \
   --slow "$work/corner_slow.rpt" --fast "$work/corner_fast.rpt" --typical "$work/corner_typical.rpt"
+
+# PORT CELLS
+# The access, wake and boot benches drive the core through benches/port_drivers.sp, which
+# must hold the cells that this run puts on the core outputs.
+python3 "$flow/port_drivers.py" write "$results/6_final.v" "$work/port_drivers.sp"
+python3 "$flow/port_drivers.py" compare "$results/6_final.v" "$root/benches/port_drivers.sp"

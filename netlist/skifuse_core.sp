@@ -3,7 +3,8 @@
 
 * BIAS AND TIMING
 xbias vssa ibias pd ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15 ibt bias_generator
-xtimer vdda vssa pd rd ibt eq eq_n sae sae_n sense_timer
+xrd vdda vssa rd rd_bus read_driver
+xtimer vdda vssa pd rd_bus ibt eq eq_n sae sae_n sense_timer
 
 * WORD LINES
 xwl0 vdda vssa wl_n0 wl0 wordline_driver
@@ -25,29 +26,49 @@ xwl15 vdda vssa wl_n15 wl15 wordline_driver
 xwlr vdda vssa wl_n16 wlr wordline_driver
 
 * READ PATHS
-xcol0 vdda vssa pd ib0 rd eq eq_n sae sae_n wlr mlo mhi bl0 rl0 vssa dout0 column
-xcol1 vdda vssa pd ib1 rd eq eq_n sae sae_n wlr mlo mhi bl1 rl1 vssa dout1 column
-xcol2 vdda vssa pd ib2 rd eq eq_n sae sae_n wlr mlo mhi bl2 rl2 vssa dout2 column
-xcol3 vdda vssa pd ib3 rd eq eq_n sae sae_n wlr mlo mhi bl3 rl3 vssa dout3 column
-xcol4 vdda vssa pd ib4 rd eq eq_n sae sae_n wlr mlo mhi bl4 rl4 vssa dout4 column
-xcol5 vdda vssa pd ib5 rd eq eq_n sae sae_n wlr mlo mhi bl5 rl5 vssa dout5 column
-xcol6 vdda vssa pd ib6 rd eq eq_n sae sae_n wlr mlo mhi bl6 rl6 vssa dout6 column
-xcol7 vdda vssa pd ib7 rd eq eq_n sae sae_n wlr mlo mhi bl7 rl7 vssa dout7 column
-xcol8 vdda vssa pd ib8 rd eq eq_n sae sae_n wlr mlo mhi bl8 rl8 vssa dout8 column
-xcol9 vdda vssa pd ib9 rd eq eq_n sae sae_n wlr mlo mhi bl9 rl9 vssa dout9 column
-xcol10 vdda vssa pd ib10 rd eq eq_n sae sae_n wlr mlo mhi bl10 rl10 vssa dout10 column
-xcol11 vdda vssa pd ib11 rd eq eq_n sae sae_n wlr mlo mhi bl11 rl11 vssa dout11 column
-xcol12 vdda vssa pd ib12 rd eq eq_n sae sae_n wlr mlo mhi bl12 rl12 vssa dout12 column
-xcol13 vdda vssa pd ib13 rd eq eq_n sae sae_n wlr mlo mhi bl13 rl13 vssa dout13 column
-xcol14 vdda vssa pd ib14 rd eq eq_n sae sae_n wlr mlo mhi bl14 rl14 vssa dout14 column
-xcol15 vdda vssa pd ib15 rd eq eq_n sae sae_n wlr mlo mhi bl15 rl15 vssa dout15 column
+xcol0 vdda vssa pd ib0 rd_bus eq eq_n sae sae_n wlr mlo mhi bl0 rl0 vssa dout0 column
+xcol1 vdda vssa pd ib1 rd_bus eq eq_n sae sae_n wlr mlo mhi bl1 rl1 vssa dout1 column
+xcol2 vdda vssa pd ib2 rd_bus eq eq_n sae sae_n wlr mlo mhi bl2 rl2 vssa dout2 column
+xcol3 vdda vssa pd ib3 rd_bus eq eq_n sae sae_n wlr mlo mhi bl3 rl3 vssa dout3 column
+xcol4 vdda vssa pd ib4 rd_bus eq eq_n sae sae_n wlr mlo mhi bl4 rl4 vssa dout4 column
+xcol5 vdda vssa pd ib5 rd_bus eq eq_n sae sae_n wlr mlo mhi bl5 rl5 vssa dout5 column
+xcol6 vdda vssa pd ib6 rd_bus eq eq_n sae sae_n wlr mlo mhi bl6 rl6 vssa dout6 column
+xcol7 vdda vssa pd ib7 rd_bus eq eq_n sae sae_n wlr mlo mhi bl7 rl7 vssa dout7 column
+xcol8 vdda vssa pd ib8 rd_bus eq eq_n sae sae_n wlr mlo mhi bl8 rl8 vssa dout8 column
+xcol9 vdda vssa pd ib9 rd_bus eq eq_n sae sae_n wlr mlo mhi bl9 rl9 vssa dout9 column
+xcol10 vdda vssa pd ib10 rd_bus eq eq_n sae sae_n wlr mlo mhi bl10 rl10 vssa dout10 column
+xcol11 vdda vssa pd ib11 rd_bus eq eq_n sae sae_n wlr mlo mhi bl11 rl11 vssa dout11 column
+xcol12 vdda vssa pd ib12 rd_bus eq eq_n sae sae_n wlr mlo mhi bl12 rl12 vssa dout12 column
+xcol13 vdda vssa pd ib13 rd_bus eq eq_n sae sae_n wlr mlo mhi bl13 rl13 vssa dout13 column
+xcol14 vdda vssa pd ib14 rd_bus eq eq_n sae sae_n wlr mlo mhi bl14 rl14 vssa dout14 column
+xcol15 vdda vssa pd ib15 rd_bus eq eq_n sae sae_n wlr mlo mhi bl15 rl15 vssa dout15 column
 
 * WIRE ESTIMATES
-* pd, rd, mlo and mhi run across the 16 columns, about 250 um of metal 2.
+* pd, the strobe, mlo and mhi run across the 16 columns, about 250 um of metal 2.
 cwire_pd pd vssa 60f
-cwire_rd rd vssa 60f
+cwire_rd rd_bus vssa 60f
 cwire_mlo mlo vssa 60f
 cwire_mhi mhi vssa 60f
+
+* Each word line crosses the 16 columns of the array, 640 um, at the 5.25 fF a column that
+* the drawn column extracts on its reference word line. That line's own wire is in the
+* drawn columns, so it has no estimate here.
+cwire_wl0 wl0 vssa 84f
+cwire_wl1 wl1 vssa 84f
+cwire_wl2 wl2 vssa 84f
+cwire_wl3 wl3 vssa 84f
+cwire_wl4 wl4 vssa 84f
+cwire_wl5 wl5 vssa 84f
+cwire_wl6 wl6 vssa 84f
+cwire_wl7 wl7 vssa 84f
+cwire_wl8 wl8 vssa 84f
+cwire_wl9 wl9 vssa 84f
+cwire_wl10 wl10 vssa 84f
+cwire_wl11 wl11 vssa 84f
+cwire_wl12 wl12 vssa 84f
+cwire_wl13 wl13 vssa 84f
+cwire_wl14 wl14 vssa 84f
+cwire_wl15 wl15 vssa 84f
 
 * ARRAY
 xarray vssa wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
