@@ -21,7 +21,6 @@ csentinel sentinel 0 1n
 * MACRO BLOCKS
 xbg 0 ibias pd ib0 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ib1 ibt bias_generator
 rib1 vdda ib1 6k $ stands in for 15 column bias inputs near vdda - 0.9 V
-xrd vdda 0 rd rd_bus read_driver
 xtimer vdda 0 pd rd_bus ibt equalise equalise_n sae sae_n sense_timer
 xd0 vdda 0 wln0 wl0 wordline_driver
 xd1 vdda 0 wln1 wl1 wordline_driver
@@ -42,6 +41,11 @@ xwload0 0 wl0 word_line_load
 xwload1 0 wl1 word_line_load
 xwload2 0 wl2 word_line_load
 cdout dout 0 20f $ logic input and wire
+
+* STROBE DRIVER
+* ngspice draws the mismatch of each device in instance order, so a block placed ahead of
+* the column would give every sample new values. Blocks added later go after it.
+xrd vdda 0 rd rd_bus read_driver
 
 * CORE WIRE ESTIMATES
 cwire_pd pd 0 60f

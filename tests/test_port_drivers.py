@@ -16,8 +16,26 @@ def text(name):
         return handle.read()
 
 
-def routed(name="routed.v"):
-    return pdr.drivers(text(name), text("cells.spice"))
+def routed(netlist=None):
+    return pdr.drivers(text("routed.v") if netlist is None else netlist, text("cells.spice"))
+
+
+def edited(old, new):
+    netlist = text("routed.v")
+    assert old in netlist
+    return netlist.replace(old, new, 1)
+
+
+RD_DRIVER = " sky130_fd_sc_hd__buf_8 output1 (.A(net1),\n    .X(rd));\n"
+PD_DRIVER = " sky130_fd_sc_hd__buf_2 output0 (.A(net1),\n    .X(pd));\n"
+LAST_DRIVER = " sky130_fd_sc_hd__buf_4 output20 (.A(net1),\n    .X(wl_n[16]));\n"
+BAD_NETLISTS = {
+    "inverter": (RD_DRIVER, " sky130_fd_sc_hd__inv_2 output1 (.A(net1),\n    .Y(rd));\n"),
+    "undriven": (LAST_DRIVER, ""),
+    "two_drivers": (RD_DRIVER, RD_DRIVER + " sky130_fd_sc_hd__buf_2 extra1 (.A(net1),\n    .X(rd));\n"),
+    "assign": (PD_DRIVER, " assign pd = net1;\n"),
+    "garbled": ("    .X(rd));", "    .X(rd);"),
+}
 
 
 # ROUTED NETLIST
@@ -33,11 +51,10 @@ def test_known_drivers():
     assert len(cells) == 21
 
 
-@pytest.mark.parametrize("name", ["routed_inverter.v", "routed_undriven.v", "routed_two_drivers.v",
-                                  "routed_assign.v", "routed_garbled.v"])
-def test_bad_netlist_fails(name):
+@pytest.mark.parametrize("case", sorted(BAD_NETLISTS))
+def test_bad_netlist_fails(case):
     with pytest.raises(pdr.NetlistError):
-        routed(name)
+        routed(edited(*BAD_NETLISTS[case]))
 
 
 def test_missing_cell_in_library_fails():
