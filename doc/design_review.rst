@@ -216,3 +216,9 @@ from the review of the margin-read modes.
      - Rows ``threshold_margin_low``, ``threshold_margin_high`` and their
        ``_corners`` rows, ``mode_reads``, and the CPU time of each bench summed
        in the README after the clean-clone CI run.
+   * - R20
+     - The routed logic's minimum delay cell on ``rd`` drove 0.5 pF: 22.5 ns
+       access at ss_cold.
+     - medium
+     - ``read_driver`` buffers ``rd`` in the core.
+     - ``access_port_cells``, ``flow_port_cells``.

@@ -31,7 +31,7 @@ xenablel ramp_late pd_buf source_late vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad
 xreste ramp_early run_n vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets in 0.3 ns
 xrestl ramp_late run_n vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets in 0.3 ns
 xcape ramp_early vssa sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 56 fF, eq delay
-xcapl ramp_late vssa sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 $ 125 fF, sae delay; 1.4 ns more integration at fs_cold, access 15.6 ns at ss_cold
+xcapl ramp_late vssa sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 $ 125 fF, sae delay; 1.4 ns more integration at fs_cold, access 16.4 ns at ss_cold
 
 * THRESHOLDS
 xearly1n early_n ramp_early vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ trip near vdda/2

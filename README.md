@@ -24,8 +24,9 @@ fuses, and in the field a verify at margin low finds intact fuses that have drif
 
 One column's read path, its five blocks from the bitline clamp to the output latch, is drawn
 in Magic from the kit's device generators (one script a block under `layout/`) and extracted. The benches
-read through that extracted column; the bias generator, timer, word-line drivers and array
-are schematic, and the logic runs as RTL in co-simulation. A real-number SystemVerilog
+read through that extracted column; the bias generator, strobe driver, timer, word-line
+drivers and array are schematic, and the logic runs as RTL in co-simulation, driving the core
+through the cells that the routed logic puts on its outputs. A real-number SystemVerilog
 model of the whole macro (`model/`) takes its parameters from block runs at each corner and
 serves the radio's chip-level simulations. The logic has a self-checking bench around that
 model, a reset test, and a run of the kit's stock OpenROAD flow. `doc/datasheet.md` is the
@@ -39,24 +40,24 @@ macro's datasheet.
               +-------v----------------------------------------+-------+
               | skifuse_logic: request synchroniser, sequencer,        |
               | margin verify, shadow register (sky130_fd_sc_hd)       |
-              +---+-----------+----------------------------------^-----+
-                  | pd rd     | wl_n[16:0]                       | dout[15:0]
-                  | mlo mhi   |                                  |
-   ibias          v           v                                  |
- ---->+------------------+  +-----------------+                  |
-      | bias_generator   |  | wordline_driver |x17               |
-      +--+------------+--+  +---+---------+---+                  |
-         | ib[15:0]   | ibt     | wl[15:0]| wlr                  |
-         |      +-----v------+  |         |                      |
-         |      | sense_timer|  |         |                      |
-         |      +-----+------+  |         |                      |
-         |            | eq sae  |         |                      |
-   +-----v------------v---------|---------v------------+         |
-   | column x16 (drawn: 40 x 117.06 um)                |         |
-   |  bias_mirror -> bitline_clamp -> difference_mirror|         |
-   |           -> sense_latch -> output_latch ---------+---------+
-   |  reference 10 + 10 + 20 kOhm, switched by mlo, mhi|
-   +------------------+--------------------------------+
+              +---+-----------+-----------------+----------------^-----+
+                  | pd        | wl_n[16:0]      | rd             | dout[15:0]
+                  | mlo mhi   |                 |                |
+   ibias          v           v                 v                |
+ ---->+------------------+  +-----------------+ +-------------+  |
+      | bias_generator   |  | wordline_driver | | read_driver |  |
+      +--+------------+--+  | x17             | +------+------+  |
+         | ib[15:0]   | ibt +---+---------+---+        | rd_bus  |
+         |      +-----v------+  |         |            |         |
+         |      | sense_timer|<-|---------|------------+         |
+         |      +-----+------+  |         |            |         |
+         |            | eq sae  | wl[15:0]| wlr        |         |
+   +-----v------------v---------|---------v------------v-+       |
+   | column x16 (drawn: 40 x 117.06 um)                  |       |
+   |  bias_mirror -> bitline_clamp -> difference_mirror  |       |
+   |           -> sense_latch -> output_latch -----------+-------+
+   |  reference 10 + 10 + 20 kOhm, switched by mlo, mhi  |
+   +------------------+----------------------------------+
                       | bl[15:0], rl[15:0]
               +-------v---------------------------+
               | fuse_array: 16 x 16 cells, each an |
@@ -64,95 +65,110 @@ macro's datasheet.
               +------------------------------------+
 ```
 
+The routed logic's own cells drive the core: a `sky130_fd_sc_hd__clkdlybuf4s15_1` on `rd` and
+on each `wl_n`, and cells that the flow sizes for the core's loads on `pd`, `mlo` and `mhi`.
+`rd` enters `read_driver`, two inverters on `vdda` that drive the strobe line to the timer
+and the 16 columns (about 0.5 pF with its wire). The logic's cell on `rd` therefore drives one
+gate of about 10 fF, like its cells on the word lines, and `rd` and the word line of a read
+reach the core together.
+
 ## Results
 
 The figures below come from the clean-clone CI run (`.ci/run`, empty HOME) of commit
-8d0a349, taken from that run's `build/signoff/skifuse/spec/table.md`,
-`build/signoff/skifuse_column/spec/table.md` and the logs of its benches, except where a row
-names another run. The column's read path is the extracted layout in every bench; the bias
-generator, timer, word-line drivers and array are schematic. (`signoff` marks these rows "met
-on the schematic" because those other blocks have no layout; its row titles name the
-extracted column.) The verdicts of that run were SIGNOFF FAIL for the macro, because three
-rows that it missed were not yet on the pending list (they are now, see below), and SIGNOFF
-PASS for the drawn column.
+32e8b20, taken from that run's `build/signoff/skifuse/spec/table.md`,
+`build/signoff/skifuse_column/spec/table.md` and the logs of its benches. The column's read
+path is the extracted layout in every bench; the bias generator, strobe driver, timer,
+word-line drivers and array are schematic. (`signoff` marks these rows "met on the
+schematic" because those other blocks have no layout; its row titles name the extracted
+column.) The verdicts of that run were SIGNOFF OPEN for the macro, where every row that
+failed is on the pending list, and SIGNOFF PASS for the drawn column.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Read threshold, 5 corners x 40 mismatch samples | 12 to 32 kOhm | 15.51 kOhm (greatest 26.08) | fs_cold, sample 10 | met, extracted column |
-| Threshold offset sigma, 40 samples | at most 5 % | 3.39 % | tt | met, extracted column |
-| Read access, intact fuse | at most 20 ns | 15.59 ns | ss_cold | met, extracted column |
-| Read access, blown fuse | at most 20 ns | 15.61 ns | ss_cold | met, extracted column |
-| Read access of the drawn column, blown fuse (`skifuse_column`) | at most 20 ns | 15.61 ns | ss_cold | met, extracted column |
+| Read threshold, 5 corners x 40 mismatch samples | 12 to 32 kOhm | 15.68 kOhm (greatest 26.08) | fs_cold, sample 1 | met, extracted column |
+| Threshold offset sigma, 40 samples | at most 5 % | 3.29 % | tt | met, extracted column |
+| Read access, intact fuse | at most 20 ns | 16.42 ns | ss_cold | met, extracted column |
+| Read access, blown fuse | at most 20 ns | 16.39 ns | ss_cold | met, extracted column |
+| Read access of the drawn column, blown fuse (`skifuse_column`) | at most 20 ns | 16.33 ns | ss_cold | met, extracted column |
 | Wake-up, request to first valid word | at most 500 ns | 399.1 ns | every corner | met, extracted column |
-| Power-down current, pin current included | at most 1 uA | 0.63 uA | ff_hot | met, extracted column |
+| Power-down current, pin current included | at most 1 uA | 0.62 uA | ff_hot | met, extracted column |
 | Boot load, patterns 0, 1 and 3 | 256 bits | 256 | tt | met, extracted column |
 | Boot load, patterns 0 and 1 | 256 bits | 256 | every corner | met, extracted column |
-| Boot-load supply current, all intact | at most 6 mA | 1.89 mA | tt | met, extracted column |
+| Boot-load supply current, all intact | at most 6 mA | 1.90 mA | tt | met, extracted column |
 | Model threshold against the transistor threshold | at most 10 % | 2.89 % | ss_cold | met, model and extracted column |
 | Logic bench around the model, failed checks | 0 | 0 | | met, RTL and model |
 | Reset test, unknown output bits | 0 | 0 | RTL and synthesised netlist | met |
 | Route violations after the stock OpenROAD flow | 0 | 0 | | met, flow |
-| Setup slack, 5 % derate, slow / fast library | at least 0 ns | 8.63 / 12.88 ns | | met, flow |
-| Hold slack, 5 % derate, slow / fast library | at least 0 ns | 0.179 / 0.151 ns | | met, flow |
+| Setup slack, 5 % derate, slow / fast library | at least 0 ns | 8.63 / 12.89 ns | | met, flow |
+| Hold slack, 5 % derate, slow / fast library | at least 0 ns | 0.403 / 0.148 ns | | met, flow |
 | DRC and LVS of the drawn column (`skifuse_column`) | no errors, match | none, match | | met, layout |
 
-Stretch rows, which gate nothing: the offset sigma misses 2 % (3.39 %), and read access
-misses 8 ns at every corner (9.87 to 15.61 ns). The boot-load current is that of `vdda`;
-the logic's current is not simulated, and the flow estimates it at 0.74 mA (1.33 mW at
-1.8 V, see Logic below).
+The access bench drives `pd`, `rd`, `mlo`, `mhi` and the word-line inputs through the cells
+of the routed logic, and the wake and boot benches put the same cells between the
+co-simulated logic and the core. Stretch rows, which gate nothing: the offset sigma misses
+2 % (3.29 %), and read access misses 8 ns at every corner (10.32 to 16.42 ns). The
+boot-load current is that of `vdda`, the strobe driver's included; the logic's current is
+not simulated, and the flow estimates it at 0.75 mA (1.34 mW at 1.8 V, see Logic below).
 
 The project's own rows, from the same run:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| `threshold_spread`: threshold sigma over mean, 40 samples at each corner | at most 0.0638 | 0.0415 | fs_cold | met |
-| `offset_sigma_corners`: offset sigma, 40 samples at each corner | at most 4.5 % | 3.40 % | fs_cold | met |
-| `mirror_headroom`: least Vds - Vdsat of every clamp and mirror device at the strobe | at least 0 mV | 34.5 mV | ff_hot, sample 36 | met |
-| `offset_mean`: mean offset of 40 samples at each corner | -1.5 to 1.5 % | +4.11 % | ss_cold | missed, pending |
+| `threshold_spread`: threshold sigma over mean, 40 samples at each corner | at most 0.0638 | 0.0392 | tt | met |
+| `offset_sigma_corners`: offset sigma, 40 samples at each corner | at most 4.5 % | 3.29 % | tt | met |
+| `mirror_headroom`: least Vds - Vdsat of every clamp and mirror device at the strobe | at least 0 mV | 37.5 mV | ff_hot, sample 36 | met |
+| `offset_mean`: mean offset of 40 samples at each corner | -1.5 to 1.5 % | +3.77 % | ss_cold | missed, pending |
 | `threshold_history`: threshold after a blown and after an intact read, no mismatch | 12 to 32 kOhm | 16.91 kOhm (greatest 24.17) | fs_cold | met |
-| `offset_sigma_kept`: offset sigma at tt held at the 2.40 % of the first schematic | at most 2.40 % | 3.39 % | tt | missed, pending |
+| `offset_sigma_kept`: offset sigma at tt held at the 2.40 % of the first schematic | at most 2.40 % | 3.29 % | tt | missed, pending |
 | `dout_hold`: `dout` holds through the equalise edge | 1 | 1 | every corner | met |
+| `access_port_cells`: read access of every read through the routed logic's port cells | at most 18 ns | 16.42 ns | ss_cold | met |
 | `threshold_margin_low`: margin-low threshold, 10 samples at fs_cold and sf_hot | 6 to 16 kOhm | 8.01 kOhm (greatest 12.49) | fs_cold, sample 1 | met |
 | `threshold_margin_low_corners`: the same without mismatch at tt, ss_cold, ff_hot (`model` bench's transistor bisection) | 6 to 16 kOhm | 9.22 kOhm (greatest 11.08) | ff_hot | met |
-| `threshold_margin_high`: margin-high threshold, 10 samples at fs_cold and sf_hot | 24 to 64 kOhm | 31.35 kOhm (greatest 56.26) | fs_cold, sample 10 | met |
-| `threshold_margin_high_corners`: the same without mismatch at tt, ss_cold, ff_hot (`model` bench's transistor bisection) | 24 to 64 kOhm | 40.22 kOhm (greatest 44.82) | ff_hot | met |
+| `threshold_margin_high`: margin-high threshold, 10 samples at fs_cold and sf_hot | 24 to 64 kOhm | 31.69 kOhm (greatest 55.66) | fs_cold, sample 10 | met |
+| `threshold_margin_high_corners`: the same without mismatch at tt, ss_cold, ff_hot (`model` bench's transistor bisection) | 24 to 64 kOhm | 39.78 kOhm (greatest 44.82) | ff_hot | met |
 | `mode_reads`: 8, 13, 30 and 50 kOhm fuses read in each mode at every corner | 8 of 8 | 7 | sf_hot, margin high | missed, pending |
 | `model_threshold_range`: threshold of the model | 12 to 32 kOhm | 16.68 kOhm (greatest 23.64) | fs_cold | met, model |
-| `model_threshold_margin`: model against transistors at margin low and high | at most 10 % | 12.34 % | sf_hot, margin high | missed, pending |
+| `model_threshold_margin`: model against transistors at margin low and high | at most 10 % | 11.38 % | sf_hot, margin high | missed, pending |
 | `model_power_down`: model's power-down current against the whole core's, settled | at most 25 % | 0.09 % | fs_cold | met, model |
-| `model_load_current`: model's average current over a load of the all-intact array | at most 15 % | 3.54 % | tt (2.2 to 5.2 % at the other corners, run outside the row) | met, model |
+| `model_load_current`: model's average current over a load of the all-intact array | at most 15 % | 5.35 % | tt | met, model |
+| `flow_port_cells`: core outputs whose routed cell differs from the benches' | 0 | 0 | | met, flow |
 
 Four own rows stay in `signoff/pending`, each after three recorded attempts:
 `offset_sigma_kept` (`doc/failures/offset_sigma.md`), and `offset_mean` at ss_cold,
 `mode_reads` and `model_threshold_margin`, which the segmented reference branch brought
 (`doc/failures/drawn_reference_branch.md`). With the one-piece reference the CI run of
-6d90d8a read a mean offset of +1.06 % at ss_cold; the drawn segmented branch reads +4.11 %
-there, while the schematic reads +0.08 % without mismatch, and the cause in the extraction
-was not found. At margin high the branch's inner nodes raise the threshold 2 to 10 % above
-the resistors' two times the normal reference (`doc/failures/margin_high_node_charge.md`),
-which the model cannot follow and which leaves a 50 kOhm fuse intact at sf_hot. The model
-rows `model_power_down` and `model_load_current` were run again after that CI run, when the
-supply bench changed: the figures above are from the `supply` bench of commit d0caf46 at the
-five corners (`signoff sim ... supply`), on the extracted column. `threshold_spread` holds
-every corner's mean plus and minus 4.5 sigma inside the 12 to 32 kOhm window (bound
-(16.84 - 12) / (4.5 x 16.84) from fs_cold's mean in the CI run of 6d90d8a, applied at every
-corner). `mirror_headroom` covers the clamp pair, all six PMOS mirror devices and their
-cascodes, and the four NMOS sinks; at margin low these devices carry twice the read current
-and leave saturation by up to 64 mV at the strobe, which no row judges.
+6d90d8a read a mean offset of +1.06 % at ss_cold; the drawn segmented branch reads +3.77 %
+there, while the schematic reads +0.19 % without mismatch (`signoff sim --schematic` on
+32e8b20), and the cause in the extraction was not found. At margin high the branch's inner
+nodes raise the threshold 3 to 12 % above the resistors' two times the normal reference
+(`doc/failures/margin_high_node_charge.md`), which the model cannot follow and which leaves a
+50 kOhm fuse intact at sf_hot.
+`threshold_spread` holds every corner's mean plus and minus 4.5 sigma inside the 12 to
+32 kOhm window (bound (16.84 - 12) / (4.5 x 16.84) from fs_cold's mean in the CI run of
+6d90d8a, applied at every corner). `mirror_headroom` covers the clamp pair, all six PMOS
+mirror devices and their cascodes, and the four NMOS sinks; at margin low these devices carry
+twice the read current and leave saturation by up to 64 mV at the strobe, which no row
+judges. `access_port_cells` holds the read access at 18 ns, 10 % over the 16.4 ns that the
+strobe driver gives at ss_cold (22.5 ns before it, `doc/failures/read_strobe_port_cell.md`).
+
+The mismatch samples are the fixed seeds' draws for the devices in the order of the
+one-column fixture. A second draw, with the strobe driver placed ahead of the column, gave
+a margin-high threshold of 69.87 kOhm at sf_hot in one of its 10 samples, above the 64 kOhm
+of `threshold_margin_high` (`doc/failures/mismatch_draw_order.md`).
 
 By corner, over the 40 mismatch samples of the same run (extracted column):
 
 | Corner | Threshold, kOhm: least / mean / greatest | Sigma / mean | Mean - 4.5 sigma / mean + 4.5 sigma, kOhm | Offset mean / sigma, % | Least headroom, mV | History shift, % | Access blown / intact, ns | Power-down current, uA |
 |---|---|---|---|---|---|---|---|---|
-| tt | 18.84 / 20.22 / 22.41 | 4.07 % | 16.52 / 23.92 | -0.22 / 3.39 | 72.2 | +1.1 | 11.71 / 11.60 | 0.24 |
-| ss_cold | 19.89 / 21.09 / 22.90 | 3.60 % | 17.67 / 24.51 | +4.11 / 3.21 | 59.7 | +2.2 | 15.61 / 15.59 | 0.20 |
-| ff_hot | 16.55 / 17.98 / 19.68 | 3.92 % | 14.80 / 21.15 | -0.32 / 3.07 | 34.5 | 0.0 | 10.05 / 9.87 | 0.63 |
-| sf_hot | 22.41 / 23.73 / 26.08 | 3.58 % | 19.92 / 27.55 | -0.01 / 3.03 | 77.9 | +1.1 | 12.09 / 11.89 | 0.29 |
-| fs_cold | 15.51 / 16.65 / 18.44 | 4.15 % | 13.54 / 19.75 | +0.39 / 3.40 | 59.0 | 0.0 | 12.09 / 12.00 | 0.19 |
+| tt | 19.05 / 20.22 / 22.41 | 3.92 % | 16.65 / 23.78 | -0.23 / 3.29 | 71.6 | 0.0 | 12.20 / 12.14 | 0.24 |
+| ss_cold | 19.89 / 21.18 / 22.90 | 3.34 % | 17.99 / 24.36 | +3.77 / 3.02 | 59.3 | +2.2 | 16.39 / 16.42 | 0.20 |
+| ff_hot | 16.55 / 17.95 / 19.47 | 3.80 % | 14.89 / 21.02 | -0.21 / 2.88 | 37.5 | 0.0 | 10.44 / 10.32 | 0.62 |
+| sf_hot | 22.65 / 23.78 / 26.08 | 3.36 % | 20.19 / 27.38 | -0.11 / 2.95 | 76.7 | +1.1 | 12.67 / 12.55 | 0.29 |
+| fs_cold | 15.67 / 16.66 / 18.24 | 3.90 % | 13.74 / 19.59 | +0.28 / 3.12 | 58.1 | 0.0 | 12.62 / 12.62 | 0.19 |
 
 The history shifts come from the threshold runs' logs (`history_shift_pct`). The bisection
 step is 1.1 %, so a history shift of 1.1 % is one step. The narrowest margin to the window is
-at fs_cold, where the mean less 4.5 sigma is 13.54 kOhm, 13 % above the 12 kOhm limit.
+at fs_cold, where the mean less 4.5 sigma is 13.74 kOhm, 14.5 % above the 12 kOhm limit.
 `doc/datasheet.md` gives the thresholds in the three read modes by corner, and
 `doc/crossings.md` the benches at five crossings of the specification's ranges.
 
@@ -174,7 +190,8 @@ with the redrawn latch, and the last is the CI run of 6d90d8a with the redrawn c
 extraction carried so much more offset than the schematic at fs_cold: at 1.62 V and -40 C its
 W 1 switches barely conducted at A and B's level, and with the wiring of the drawn column on A
 and B they left up to 70 mV of the previous decision at the release of `eq`. The longer
-integration costs read access (15.61 ns at ss_cold, from 13.69 ns). Larger mirrors were not
+integration cost 1.9 ns of read access at ss_cold (15.61 ns from 13.69 ns, in the access
+bench of that run, which drove `rd` from a source). Larger mirrors were not
 tried in the column, because paired runs show that they raise the offset in this read path
 (R15 in `doc/design_review.rst`).
 
@@ -233,16 +250,16 @@ compares them. A row's `mode` (0 normal, 1 margin low, 2 margin high) sets the r
 in modes 1 and 2. The same model compiles in Verilator (`make model-verilator`) and gives
 the same threshold at tt.
 
-Parameters and thresholds from the `model` bench of the CI run of 8d0a349 (extracted column,
+Parameters and thresholds from the `model` bench of the CI run of 32e8b20 (extracted column,
 normal reads):
 
 | Corner | R_ref, kOhm | R_ref,low / R_ref,high, kOhm | R_access, ohm | V_clamp, mV | I_error A / B, nA | Access, ns | Model threshold, kOhm | Transistor threshold, kOhm | Error, % |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 20.113 | 10.231 / 40.170 | 390.8 | 194.32 | 99.53 / 99.53 | 11.71 | 20.11 | 20.33 | -1.06 |
-| ss_cold | 22.079 | 11.214 / 44.097 | 389.0 | 200.19 | 85.18 / 85.18 | 15.61 | 22.08 | 21.46 | +2.89 |
-| ff_hot | 17.857 | 9.104 / 35.659 | 381.9 | 181.22 | 115.08 / 115.06 | 10.05 | 17.86 | 18.24 | -2.10 |
-| sf_hot | 23.644 | 12.034 / 47.231 | 486.2 | 223.68 | 115.49 / 115.46 | 12.09 | 23.64 | 23.91 | -1.13 |
-| fs_cold | 16.678 | 8.505 / 33.292 | 367.6 | 158.63 | 75.48 / 75.48 | 12.09 | 16.68 | 16.91 | -1.37 |
+| tt | 20.113 | 10.231 / 40.170 | 390.8 | 194.32 | 99.53 / 99.53 | 12.20 | 20.11 | 20.33 | -1.06 |
+| ss_cold | 22.079 | 11.214 / 44.097 | 389.0 | 200.19 | 85.18 / 85.18 | 16.42 | 22.08 | 21.46 | +2.89 |
+| ff_hot | 17.857 | 9.104 / 35.659 | 381.9 | 181.22 | 115.08 / 115.06 | 10.44 | 17.86 | 18.24 | -2.10 |
+| sf_hot | 23.644 | 12.034 / 47.231 | 486.2 | 223.68 | 115.49 / 115.46 | 12.67 | 23.64 | 23.91 | -1.13 |
+| fs_cold | 16.678 | 8.505 / 33.292 | 367.6 | 158.63 | 75.48 / 75.48 | 12.62 | 16.68 | 16.91 | -1.37 |
 
 dV_clamp is under 0.1 uV at every corner. R_ref,low holds the 0.2 kOhm of the margin-low
 switch XSL. With no mismatch the clamp pair and the two mirror halves match to within 0.1 uV
@@ -255,9 +272,9 @@ The margin modes, from the same run:
 | Corner | Margin low: model / transistors, kOhm | Error, % | Margin high: model / transistors, kOhm | Error, % |
 |---|---|---|---|---|
 | tt | 10.23 / 10.27 | -0.43 | 40.17 / 44.82 | -10.37 |
-| ss_cold | 11.21 / 11.08 | +1.18 | 44.10 / 43.86 | +0.55 |
-| ff_hot | 9.10 / 9.22 | -1.26 | 35.66 / 40.22 | -11.33 |
-| sf_hot | 12.03 / 12.22 | -1.51 | 47.23 / 53.88 | -12.34 |
+| ss_cold | 11.21 / 11.08 | +1.18 | 44.10 / 44.33 | -0.54 |
+| ff_hot | 9.10 / 9.22 | -1.26 | 35.66 / 39.78 | -10.37 |
+| sf_hot | 12.03 / 12.22 | -1.51 | 47.23 / 53.30 | -11.38 |
 | fs_cold | 8.50 / 8.55 | -0.49 | 33.29 / 36.48 | -8.74 |
 
 At margin high the transistors carry the charge of the reference branch's inner nodes, which
@@ -270,8 +287,9 @@ The `supply` bench (`python3 benches/model.py supply`) takes the read parameters
 and the supply parameters from transients, never from operating points: an operating point
 can sit on a latch's balance point, and a supply current read in the first microseconds of
 a transient is the settling of its starting point. `benches/model_supply_blocks.sp` runs one
-column with its own supply source, with the bias generator, the timer, the 17 word-line
-drivers and the gates of the 15 other columns, through a load like the sequencer's (`pd` low
+column with its own supply source, with the bias generator, the strobe driver, the timer,
+the 17 word-line drivers and the gates and wire of the 15 other columns, through a load like
+the sequencer's (`pd` low
 for 1000 ns, 16 reads of 25 ns from 200 ns on, alternately on a 2 kOhm and a 200 kOhm fuse),
 and then from the awake state into power-down for 2 ms. From these:
 
@@ -295,25 +313,26 @@ the same rule, at every corner (`model_power_down`, within 25 %), and where a ro
 within 15 % at tt). The transient runs use Gear integration; see
 `doc/failures/power_down_transient_integration.md`.
 
-Figures from `signoff sim signoff/skifuse.toml supply` at the five corners on commit d0caf46
-(extracted column; the load runs at corners other than tt were asked for by `--corner` and
-judge no row):
+Figures from the `supply` bench of the CI run of 32e8b20 (extracted column). CI runs the load
+at tt only, where its row is set:
 
 | Corner | I_power-down, nA | I_idle, mA | I_read,column, uA | I_read,rest, uA | G_cell | Core power-down, nA | Error, % | Model load, mA | Core load, mA | Error, % |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.334 | 1.215 | 84.04 | 111.3 | 1.235 | 3.332 | +0.06 | 1.954 | 1.887 | +3.54 |
-| ss_cold | 1.565 | 0.758 | 80.98 | 97.5 | 1.287 | 1.566 | -0.03 | 1.702 | 1.665 | +2.22 |
-| ff_hot | 362.2 | 1.889 | 100.83 | 128.0 | 1.239 | 362.2 | 0.00 | 2.433 | 2.314 | +5.16 |
-| sf_hot | 11.20 | 0.930 | 83.39 | 101.5 | 1.163 | 11.20 | -0.03 | 1.802 | 1.751 | +2.90 |
-| fs_cold | 1.897 | 0.941 | 79.12 | 96.0 | 1.320 | 1.898 | -0.09 | 1.675 | 1.626 | +3.00 |
+| tt | 3.339 | 1.219 | 84.18 | 233.0 | 1.228 | 3.337 | +0.06 | 2.002 | 1.900 | +5.35 |
+| ss_cold | 1.568 | 0.760 | 80.55 | 200.1 | 1.275 | 1.569 | -0.03 | not run | not run | |
+| ff_hot | 362.3 | 1.893 | 99.64 | 261.8 | 1.244 | 362.3 | 0.00 | not run | not run | |
+| sf_hot | 11.25 | 0.933 | 83.13 | 208.7 | 1.153 | 11.25 | -0.03 | not run | not run | |
+| fs_cold | 1.900 | 0.944 | 78.78 | 200.6 | 1.308 | 1.902 | -0.09 | not run | not run | |
 
 These power-down currents are settled ones, a few nanoamperes at tt. The wake bench reads
 0.24 uA at tt from 250 to 395 ns after the start of its transient, while the macro is still
 settling from its operating point, and the power-down row of the specification is held to
 that reading. The core's power-down current depends on its history by a few percent
 (after a load it settles about 5 % higher at tt, in the runs made while the bench was
-written). The model's load current is 2 to 5 % high, mostly from the first 100 ns of the
+written). The model's load current is 5.3 % high at tt, mostly from the first 100 ns of the
 load, where the bias is still settling and the model draws the settled idle current.
+I_read,rest holds the strobe driver, which charges the strobe line and its wire (about
+0.5 pF) from `vdda` on every read.
 
 ## Logic
 
@@ -353,6 +372,13 @@ Three benches check the logic.
   combinational generated clock on its port, because synthesis merges the gate's AND into
   the word decode. `margin`, like `load` and `rst_n`, is a false path into its
   synchroniser; `mlo`, `mhi`, `margin_fail` and `margin_q` have the output delays of `pd`.
+  The constraints give `pd`, `mlo` and `mhi` the loads that they see in the core (0.30,
+  0.17 and 0.33 pF, the charge of one edge in the whole core at tt), and every other output
+  10 fF; `rd` and each `wl_n` enter one driver in the core. After the timing runs the
+  script reads the cell on each core output from the routed netlist
+  (`flow/port_drivers.py`) and prints `port_cells_changed`, the number of outputs whose
+  cell differs from `benches/port_drivers.sp`, through which the access, wake and boot
+  benches drive the core. `make port-drivers` runs the flow and rewrites that file.
 
 | Check | What it covers |
 |---|---|
@@ -376,18 +402,19 @@ Three benches check the logic.
 | `reset_to_normal` | reset with `margin_fail` set and `margin` 01 held: both outputs cleared, the boot load a normal load that reads `trim` normally, the next request a verify |
 | `margin_switches` | at every change: `mlo` and `mhi` low while `pd` is high, and high only in a verify of their mode; one rise for each verify |
 
-Figures of the `logic` and `flow` benches in the CI run of 8d0a349: `failures = 0` and
+Figures of the `logic` and `flow` benches in the CI run of 32e8b20: `failures = 0` and
 `reset_unknown_outputs = 0`, with 0 of 282 output bits unknown on the RTL and on the netlist
 in 5 sequences, 2 of them verifies at margin low and 2 at margin high.
 
 | Figure | Value |
 |---|---|
 | Route violations | 0 |
-| Setup slack, slow / fast library | 8.63 / 12.88 ns |
-| Hold slack, slow / fast library | 0.179 / 0.151 ns |
-| Cell area | 17631 um2, 15327 um2 without the margin verify (CI run of 6d90d8a) |
+| Setup slack, slow / fast library | 8.63 / 12.89 ns |
+| Hold slack, slow / fast library | 0.403 / 0.148 ns |
+| Cell area | 17611 um2, 15327 um2 without the margin verify (CI run of 6d90d8a) |
 | Die | 181.97 x 181.97 um, 2 um between core and die edge |
-| Power at the typical library, 20 MHz, inputs toggling once in ten cycles | 1.33 mW (estimate) |
+| Cells on the core outputs | `sky130_fd_sc_hd__buf_12` on `pd` and `mhi`, `buf_4` on `mlo`, `clkdlybuf4s15_1` on `rd` and each `wl_n` |
+| Power at the typical library, 20 MHz, inputs toggling once in ten cycles | 1.34 mW (estimate) |
 
 The margin verify takes the synthesised area from 10505 to 12668 um2. With the default 1 um between core and die edge, the last met4 stripe of the power grid fell at
 the core's right edge, and the router was left with 18 met3 spacing violations between its
@@ -400,7 +427,7 @@ select, so the word lines cannot glitch after the clock tree is built
 ## Planted faults
 
 Each is a patch that `signoff` applies to a copy of the project; the four of the macro were
-caught in the CI run of 8d0a349, and the layout fault in the drawn column's run.
+caught in the CI run of 32e8b20, and the layout fault in the drawn column's run.
 
 | Fault | Patch | Caught by |
 |---|---|---|
@@ -490,46 +517,39 @@ runs the benches at the crossings of the specification's ranges (`doc/crossings.
 
 ## Benches
 
-CPU minutes of each bench in the clean-clone CI run of d9ff5d2, summed over its runs from
+CPU minutes of each bench in the clean-clone CI run of 32e8b20, summed over its runs from
 their run folders (every ngspice run is single-thread, so a run's wall time is its CPU time).
 
 | Bench | Circuit | Prints | Runs in CI | CPU, min |
 |---|---|---|---|---|
-| `threshold` | one column with its bias generator, timer, word-line drivers, 16 cells and the gate loads of the other 15 columns; a bisection of 7 steps from a 10 to 40 kOhm bracket (scaled by 0.5 at margin low and 2 at margin high, `mode`) after a blown read, or in both orders with `orders=2` | `r_flip_kohm`, `offset_pct`, `headroom_mv`, `vcm_eq_mv`, and `history_shift_pct` with `orders=2` | 251 | 108.7 |
-| `access` | the same column reading blown, intact, blown, with `dout` preset opposite | `t_intact_ns`, `t_blown_ns`, `dout_hold_ok` | 5 | 0.3 |
-| `modes` | the same column reading 8, 13, 30 and 50 kOhm fuses in the mode `mode`, each after a read of the other bit | `bits_correct` | 15 | 2.5 |
-| `wake` | the whole macro with the logic in d_cosim, held in reset, released just after a clock edge, through a full load | `i_pd_ua`, `t_wake_ns` | 5 | 21.1 |
-| `boot` | the whole macro with the logic in d_cosim, one full load of pattern `pattern` | `bits_correct`, `i_avg_ma` | 12 | 45.5 |
-| `model` | command: operating points of the column, bias and array, the access deck, the model in Icarus and the threshold deck without mismatch, in the read mode `mode` | the parameters, `threshold_kohm`, `transistor_threshold_kohm`, `threshold_error_pct` | 15 | 8.0 |
-| `supply` | command: transients of the column and the other blocks into power-down and through a load, the model in Icarus over a load, and the whole core into power-down, or through a load with `load=1` | the supply parameters, `power_down_error_pct`, `load_error_pct` | 6 | 15.2 |
+| `threshold` | one column with its bias generator, strobe driver, timer, word-line drivers, 16 cells and the gates and wire of the other 15 columns, its inputs driven from sources with 0.3 ns edges through 100 ohm; a bisection of 7 steps from a 10 to 40 kOhm bracket (scaled by 0.5 at margin low and 2 at margin high, `mode`) after a blown read, or in both orders with `orders=2` | `r_flip_kohm`, `offset_pct`, `headroom_mv`, `vcm_eq_mv`, and `history_shift_pct` with `orders=2` | 245 | 99.8 |
+| `access` | the same column, its inputs driven through the routed logic's port cells (`benches/port_drivers.sp`), reading blown, intact, blown, with `dout` preset opposite | `t_intact_ns`, `t_blown_ns`, `t_read_ns`, `dout_hold_ok` | 5 | 0.8 |
+| `modes` | the same column as `threshold`, reading 8, 13, 30 and 50 kOhm fuses in the mode `mode`, each after a read of the other bit | `bits_correct` | 15 | 2.3 |
+| `wake` | the whole macro with the logic in d_cosim behind the routed logic's port cells, held in reset, released just after a clock edge, through a full load | `i_pd_ua`, `t_wake_ns` | 5 | 22.7 |
+| `boot` | the whole macro with the logic in d_cosim behind the routed logic's port cells, one full load of pattern `pattern` | `bits_correct`, `i_avg_ma` | 12 | 45.5 |
+| `model` | command: operating points of the column, bias and array, the access deck, the model in Icarus and the threshold deck without mismatch, in the read mode `mode` | the parameters, `threshold_kohm`, `transistor_threshold_kohm`, `threshold_error_pct` | 15 | 8.6 |
+| `supply` | command: transients of the column and the other blocks into power-down and through a load, the model in Icarus over a load, and the whole core into power-down, or through a load with `load=1` | the supply parameters, `power_down_error_pct`, `load_error_pct` | 6 | 11.7 |
 | `logic` | command: the logic bench and the reset test in Icarus, after the flow's synthesis | `failures`, `reset_unknown_outputs` | 1 | 0.2 |
-| `flow` | command: the stock OpenROAD flow and one timing run for each library | `route_violations`, setup and hold slack at each library, `logic_area_um2`, `logic_power_mw` | 1 | 5.6 |
+| `flow` | command: the stock OpenROAD flow, one timing run for each library, and the cells on the core outputs | `route_violations`, setup and hold slack at each library, `logic_area_um2`, `logic_power_mw`, `port_cells_changed` | 1 | 4.9 |
 
-That run took 31 minutes on 8 cores and 211.2 CPU minutes in all (user and system time of
-`.ci/run`: 12464.7 s and 208.0 s), over the 200 CPU minutes that let CI finish within 120
-minutes on a 2-core machine. The same work ran about 8 % faster per run in the CI run of
-8d0a349 (threshold 23.9 s a run against 26.0 s), which would have given about 196. Since
-that run the margin rows without mismatch at tt, ss_cold and ff_hot take the `model` bench's
-transistor bisection, which runs there anyway, and 6 threshold runs (about 2.6 CPU minutes)
-are gone; nothing else was cut, and CI stays near the limit. The `supply` bench took 45.6 CPU
-minutes in the run of 8d0a349, when its whole-core power-down run first went through a full
-load and both tt runs slept for 2 ms; the power-down run now starts from the awake state at a
-1 % relative tolerance (the flat current within 0.03 % of the 0.1 % run at tt and fs_cold, in
-half the time points), and the load run leaves the power-down to the run without it. The
+That run took 29 minutes on 8 cores and 200.5 CPU minutes in all (user and system time of
+`.ci/run`: 11820.8 s and 206.7 s), at the 200 CPU minutes that let CI finish within 120
+minutes on a 2-core machine. The CI run of a00555e, whose benches differ only in where the
+strobe driver stands in the one-column fixture, took 216.5 CPU minutes while other
+simulations ran beside it, so the total moves by several percent from run to run. The
 whole-macro decks use KLU, which gave the figures of the default solver at tt in 60 % of its
-CPU time (boot pattern 2: 1.8724 mA both; wake: 0.23867 against 0.238672 uA and 399.08 ns
-both). KLU gave the threshold deck nothing, and a 0.25 ns step neither saved time nor kept
-one sample's flip point, so the threshold runs are as before; the margin rows add 40 of them.
+CPU time. KLU gave the threshold deck nothing, and a 0.25 ns step neither saved time nor kept
+one sample's flip point.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `netlist/` | one hand-written subcircuit a file; `gen_array.py` writes the two array netlists |
-| `benches/` | ngspice decks, the fuse model, the one-column and whole-macro fixtures, the standard-cell interface, the measurement scripts, the model's bench, the offset budget and the logic's testbenches, and the crossings and budget configurations |
+| `benches/` | ngspice decks, the fuse model, the one-column and whole-macro fixtures, the routed logic's port cells (written by `flow/port_drivers.py`), the measurement scripts, the model's bench, the offset budget and the logic's testbenches, and the crossings and budget configurations |
 | `rtl/` | `skifuse_logic` and its co-simulation wrapper |
 | `model/` | the real-number model of the macro and of its core |
-| `flow/` | the OpenROAD flow's configuration, constraints, script and report reader |
+| `flow/` | the OpenROAD flow's configuration, constraints, script, report reader and port-cell reader |
 | `layout/` | one Magic script a drawn block, the shared helpers, the column's assembly (`column.tcl`) and the KLayout script that renders it |
 | `signoff/` | the two configurations, the locked limits and the pending list |
 | `tests/` | measurement tests, their inputs and the planted faults |

@@ -3,7 +3,7 @@
 The five sign-off corners pair slow transistors with cold, high supply with fast and hot, and
 move the poly resistors and capacitors with the transistors. Before the corners were taken as
 closed, each block's shortest bench was run once at four crossings that those corners leave out.
-The read-path blocks, the timer, the bias generator and the word-line drivers are all in the
+The read-path blocks, the strobe driver, the timer, the bias generator and the word-line drivers are all in the
 one-column `access` and `threshold` benches, and `wake` adds the logic and the whole macro.
 
 | Crossing | Process | Supply | Temperature | Resistors and capacitors |
@@ -17,15 +17,18 @@ one-column `access` and `threshold` benches, and `wake` adds the logic and the w
 `make crossings` runs them (`benches/crossings.toml` adds the five corners to the macro's
 configuration), and repeats the threshold bench with 10 mismatch samples at the two hot,
 low-supply crossings. The figures below come from those runs on commit 6d90d8a, with the
-drawn column extracted and the rest of the macro as schematic.
+drawn column extracted and the rest of the macro as schematic, except the access times. Those
+come from the access bench alone at the five crossings on commit 32e8b20
+(`signoff sim benches/crossings.toml access`), which drives the core through the routed
+logic's port cells and the strobe driver.
 
 | Crossing | Access, blown / intact (ns) | Threshold after blown / intact read (kOhm) | Offset (%) | `headroom_mv` |
 |---|---|---|---|---|
-| `ss_cold_typ` | 14.04 / 13.97 | 19.05 / 19.47 | +1.8 | 73.3 |
-| `ff_hot_low_vdd` | 9.74 / 9.53 | 18.04 / 18.04 | -1.1 | 14.3 |
-| `ff_hot_rc_high` | 12.71 / 12.60 | 23.91 / 23.91 | -0.8 | 55.5 |
-| `ss_cold_rc_low` | 12.55 / 12.39 | 16.02 / 16.55 | +3.0 | 61.8 |
-| `fs_hot_low_vdd` | 11.25 / 11.01 | 17.85 / 17.85 | -0.2 | **-37.8** |
+| `ss_cold_typ` | 14.82 / 14.81 | 19.05 / 19.47 | +1.8 | 73.3 |
+| `ff_hot_low_vdd` | 10.34 / 10.14 | 18.04 / 18.04 | -1.1 | 14.3 |
+| `ff_hot_rc_high` | 13.12 / 12.99 | 23.91 / 23.91 | -0.8 | 55.5 |
+| `ss_cold_rc_low` | 13.34 / 13.28 | 16.02 / 16.55 | +3.0 | 61.8 |
+| `fs_hot_low_vdd` | 11.71 / 11.58 | 17.85 / 17.85 | -0.2 | **-37.8** |
 
 With 10 mismatch samples:
 

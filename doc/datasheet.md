@@ -12,11 +12,10 @@ itself. The difference currents drive the two nodes of a clocked latch, after th
 comparator of Kaya and Zeki (A High-Speed CMOS Current Comparator Suitable for Algorithmic
 Analog-to-Digital Converters, section 2).
 
-Every figure below comes from the clean-clone CI run of commit 8d0a349 (`.ci/run`), except
-the settled power-down and supply figures, from the `supply` bench on commit d0caf46, and
-the waveform plots, which are single runs of the same decks at tt by `make plots` on commit
-2cff543, whose circuit and decks are those of 8d0a349 (the plots' captions name the CI run
-whose threshold values the threshold plot shows). Figures
+Every figure below comes from the clean-clone CI run of commit 32e8b20 (`.ci/run`), except
+the waveform plots, which are single runs of the same decks at tt by `make plots` on the
+circuit and decks of 32e8b20 (the plots' captions name the CI run whose threshold values the
+threshold plot shows). Figures
 marked *extracted* were simulated with the drawn column's extraction (devices and wire
 capacitance) and the rest of the macro as schematic, *layout* ones were measured on the
 drawn column, *model* ones come from the real-number model, and *flow* ones from the
@@ -35,7 +34,8 @@ OpenROAD flow's reports, which are estimates.
        | mlo mhi|                               |
  ibias v        v                               |
  -->[bias_generator] [wordline_driver x17]      |
-       |  [sense_timer]   |                     |
+       |  [read_driver]-rd_bus->[sense_timer]   |
+       |       | rd_bus   | eq sae              |
    +---v-------v----------v---------------------+---+
    | 16 columns: bias_mirror, bitline_clamp (with    |
    | the 10 + 10 + 20 kOhm reference and its mode    |
@@ -106,6 +106,12 @@ valid   _____________________________ ... _______|‾‾‾‾‾
 
 Inside each read, `eq` releases the latch and `sae` strobes it, both timed by the
 `sense_timer` from the rise of `rd`, and the output latch holds `dout` once `sae` falls.
+`rd` reaches the timer and the 16 columns through `read_driver`, two inverters on `vdda`
+that drive the strobe line (about 0.5 pF with its wire). The logic drives `rd` and each
+`wl_n` with a `sky130_fd_sc_hd__clkdlybuf4s15_1`, which sees one driver input of about
+10 fF in the core, so `rd` and the word line of a read arrive together. The flow is given
+the core's loads on `pd` (0.30 pF), `mlo` (0.17 pF) and `mhi` (0.33 pF), and drives them with
+a `sky130_fd_sc_hd__buf_12`, a `buf_4` and a `buf_12`.
 
 ## Margin verify
 
@@ -131,36 +137,38 @@ load after reset is always a load, and a verify requested while `valid` is low i
 We use the two modes as follows:
 
 - After programming, a verify at margin high fails for a blown fuse under the margin-high
-  threshold (36 to 52 kOhm over the corners, table below), a weak blow that a later read at
+  threshold (35 to 52 kOhm over the corners, table below), a weak blow that a later read at
   a hot corner could take for intact.
 - In the field, a verify at margin low fails for every intact fuse that has drifted above
   about 10 kOhm, while the running radio keeps its trim.
 
 Thresholds in each mode on the extracted column, from the clean-clone CI run of commit
-8d0a349: without mismatch, or least / mean / greatest over the mismatch samples where a
+32e8b20: without mismatch, or least / mean / greatest over the mismatch samples where a
 count is given.
 
 | Corner | Margin low, kOhm | Normal, kOhm (40 samples) | Margin high, kOhm | High over normal |
 |---|---|---|---|---|
-| tt | 10.27 | 18.84 / 20.22 / 22.41 | 44.82 | 2.20 |
-| ss_cold | 11.08 | 19.89 / 21.09 / 22.90 | 43.86 | 2.04 |
-| ff_hot | 9.22 | 16.55 / 17.98 / 19.68 | 40.22 | 2.20 |
-| sf_hot | 11.57 / 11.95 / 12.49 (10) | 22.41 / 23.73 / 26.08 | 46.80 / 52.21 / 56.26 (10) | 2.20 |
-| fs_cold | 8.01 / 8.40 / 8.73 (10) | 15.51 / 16.65 / 18.44 | 31.35 / 35.48 / 39.36 (10) | 2.13 |
+| tt | 10.27 | 19.05 / 20.22 / 22.41 | 44.82 | 2.20 |
+| ss_cold | 11.08 | 19.89 / 21.18 / 22.90 | 44.33 | 2.07 |
+| ff_hot | 9.22 | 16.55 / 17.95 / 19.47 | 39.78 | 2.18 |
+| sf_hot | 11.57 / 12.00 / 12.49 (10) | 22.65 / 23.78 / 26.08 | 46.80 / 51.86 / 55.66 (10) | 2.18 |
+| fs_cold | 8.01 / 8.39 / 8.73 (10) | 15.67 / 16.66 / 18.24 | 31.69 / 35.24 / 38.93 (10) | 2.12 |
 | Limit | 6 to 16 | 12 to 32 | 24 to 64 | |
 
 The last column divides the margin-high threshold by the normal one, both without mismatch
 (the normal one after a blown read) or both as means. Margin low reads at 0.50 to 0.52 of
 the normal threshold, as its resistors
-give, but margin high reads 2.0 to 2.2 times it, where the resistors give 2.0. Between reads
+give, but margin high reads 2.1 to 2.2 times it, where the resistors give 2.0. Between reads
 the reference branch floats up to the clamp level, and at margin high the charge of its inner
 nodes drains through the branch as the read starts, which the difference mirror still carries
-into the latch's window. Over these samples a blown fuse must exceed about 57 kOhm to pass a
+into the latch's window. Over these samples a blown fuse must exceed about 56 kOhm to pass a
 margin-high verify at every corner, and a 50 kOhm fuse reads intact at sf_hot. The model
-(below) places the margin-high threshold at the resistors' 2.0 and lies 8.7 to 12.3 % under
+(below) places the margin-high threshold at the resistors' 2.0 and lies 8.7 to 11.4 % under
 the transistors at tt, ff_hot, sf_hot and fs_cold. At margin low the clamp and mirror devices
 carry twice the read current and leave saturation by up to 64 mV at the strobe (normal reads
-keep at least 34 mV), which the threshold does not show.
+keep at least 37 mV), which the threshold does not show. These samples are the draws of the
+CI seeds; another draw of 10 samples gave 69.87 kOhm at sf_hot in one of them, above the
+64 kOhm that the project holds the margin-high threshold to.
 
 Reads of one column in each mode, with 8, 13, 30 and 50 kOhm fuses each after a read of the
 other bit, gave the bit of the mode's nominal reference in 119 of 120 reads over the five
@@ -174,23 +182,23 @@ their matching extremes) and, where stated, 40 mismatch samples at each.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| Read threshold | every corner and mismatch sample | 15.51 | 20.22 | 26.08 | 12 to 32 | kOhm | extracted |
+| Read threshold | every corner and mismatch sample | 15.67 | 20.22 | 26.08 | 12 to 32 | kOhm | extracted |
 | Read threshold, no mismatch | every corner, after a blown and after an intact read | 16.91 | 20.33 | 24.17 | 12 to 32 | kOhm | extracted |
-| Read threshold, sigma over mean | 40 samples at each corner | 3.58 | 4.07 | 4.15 | | % | extracted |
+| Read threshold, sigma over mean | 40 samples at each corner | 3.34 | 3.92 | 3.92 | | % | extracted |
 | Margin-low threshold | 10 samples at fs_cold and sf_hot, none elsewhere | 8.01 | 10.27 | 12.49 | 6 to 16 | kOhm | extracted |
-| Margin-high threshold | 10 samples at fs_cold and sf_hot, none elsewhere | 31.35 | 44.82 | 56.26 | 24 to 64 | kOhm | extracted |
-| Threshold offset, sigma | 40 samples at tt | | 3.39 | | at most 5 | % of I_ref | extracted |
-| Threshold offset, sigma | 40 samples at each other corner | 3.03 | | 3.40 | | % of I_ref | extracted |
-| Threshold offset, mean of 40 samples | each corner | -0.32 | -0.22 | +4.11 | | % of I_ref | extracted |
-| Read access, intact fuse | word line to `dout` | 9.87 | 11.60 | 15.59 | at most 20 | ns | extracted |
-| Read access, blown fuse | word line to `dout` | 10.05 | 11.71 | 15.61 | at most 20 | ns | extracted |
+| Margin-high threshold | 10 samples at fs_cold and sf_hot, none elsewhere | 31.69 | 44.82 | 55.66 | 24 to 64 | kOhm | extracted |
+| Threshold offset, sigma | 40 samples at tt | | 3.29 | | at most 5 | % of I_ref | extracted |
+| Threshold offset, sigma | 40 samples at each other corner | 2.88 | | 3.12 | | % of I_ref | extracted |
+| Threshold offset, mean of 40 samples | each corner | -0.23 | -0.23 | +3.77 | | % of I_ref | extracted |
+| Read access, intact fuse | word line to `dout`, core driven by the routed logic's cells | 10.32 | 12.14 | 16.42 | at most 20 | ns | extracted |
+| Read access, blown fuse | word line to `dout`, core driven by the routed logic's cells | 10.44 | 12.20 | 16.39 | at most 20 | ns | extracted |
 | Wake-up | release of `rst_n` to word 0 in `trim` | 399.1 | 399.1 | 399.1 | at most 500 | ns | extracted |
-| Power-down current | `vdda` and the `ibias` pin, 250 to 395 ns into the wake bench | 0.19 | 0.24 | 0.63 | at most 1 | uA | extracted |
+| Power-down current | `vdda` and the `ibias` pin, 250 to 395 ns into the wake bench | 0.19 | 0.24 | 0.62 | at most 1 | uA | extracted |
 | Power-down current, settled | `vdda`, whole core, flat after 2 ms | 0.0016 | 0.0033 | 0.362 | | uA | extracted |
-| Boot-load current | `vdda`, all fuses intact, tt | | 1.89 | | at most 6 | mA | extracted |
-| Logic current during a load | typical library, 20 MHz | | 0.74 | | | mA | flow, estimate |
+| Boot-load current | `vdda`, all fuses intact, tt | | 1.90 | | at most 6 | mA | extracted |
+| Logic current during a load | typical library, 20 MHz | | 0.75 | | | mA | flow, estimate |
 | Column area | 40.00 x 117.06 um | | 4682.4 | | | um2 | layout |
-| Logic cell area | sky130_fd_sc_hd | | 17631 | | | um2 | flow |
+| Logic cell area | sky130_fd_sc_hd | | 17611 | | | um2 | flow |
 | Model threshold against transistors | each corner, normal reads, magnitude | 1.06 | 1.06 | 2.89 | at most 10 | % | model |
 
 The threshold over the 40 mismatch samples of each corner, with the window that the mean
@@ -198,20 +206,20 @@ plus and minus 4.5 sigma spans (a column of 16 needs the window to hold far into
 
 | Corner | Least, kOhm | Mean, kOhm | Greatest, kOhm | Sigma / mean | Mean - 4.5 sigma, kOhm | Mean + 4.5 sigma, kOhm |
 |---|---|---|---|---|---|---|
-| tt | 18.84 | 20.22 | 22.41 | 4.07 % | 16.52 | 23.92 |
-| ss_cold | 19.89 | 21.09 | 22.90 | 3.60 % | 17.67 | 24.51 |
-| ff_hot | 16.55 | 17.98 | 19.68 | 3.92 % | 14.80 | 21.15 |
-| sf_hot | 22.41 | 23.73 | 26.08 | 3.58 % | 19.92 | 27.55 |
-| fs_cold | 15.51 | 16.65 | 18.44 | 4.15 % | 13.54 | 19.75 |
+| tt | 19.05 | 20.22 | 22.41 | 3.92 % | 16.65 | 23.78 |
+| ss_cold | 19.89 | 21.18 | 22.90 | 3.34 % | 17.99 | 24.36 |
+| ff_hot | 16.55 | 17.95 | 19.47 | 3.80 % | 14.89 | 21.02 |
+| sf_hot | 22.65 | 23.78 | 26.08 | 3.36 % | 20.19 | 27.38 |
+| fs_cold | 15.67 | 16.66 | 18.24 | 3.90 % | 13.74 | 19.59 |
 
 Typical is the tt corner (the mean of its 40 samples for the threshold). The wake-up time is
 set by the logic's clock cycles, so it is the same at every corner. The offset sigmas and
 means at single corners come from the threshold runs' logs. The mean offset at ss_cold,
-+4.11 %, is over the project's own 1.5 % and stays open (the read threshold there is 3.2 %
++3.77 %, is over the project's own 1.5 % and stays open (the read threshold there is 2.8 %
 under the one-piece reference's 21.78 kOhm, and still inside the window). The settled
-power-down currents come from the `supply` bench on commit d0caf46; the wake bench's
+power-down currents come from the `supply` bench; the wake bench's
 figure, which the power-down limit judges, is read while the macro still settles from its
-operating point. The logic's current is the flow's power estimate (1.33 mW at 1.8 V, inputs
+operating point. The logic's current is the flow's power estimate (1.34 mW at 1.8 V, inputs
 toggling once in ten cycles); the logic is not simulated in ngspice. Only one column's read
 path is drawn, and the extraction holds devices and wire capacitance, not wire resistance.
 
@@ -234,7 +242,7 @@ A read that is not defined (the bias within 200 ns of `pd` falling, `vdda` outsi
 1.98 V, `ibias` under 5 uA, or a word line moving before the strobe) gives unknown bits,
 which reach `trim`, or make `margin_fail` unknown in a verify. The supply current `i_vdda`
 is the settled power-down current while `pd` is high and the idle current between reads;
-while `rd` is high each column adds its own current and 1.16 to 1.32 times its cell current,
+while `rd` is high each column adds its own current and 1.15 to 1.31 times its cell current,
 so a read draws more where fuses are intact.
 
 The testbench sets the fuses with `dut.set_fuse(word, column, ohms)` or
@@ -250,16 +258,16 @@ without mismatch, from the `model` bench:
 | Corner | Normal: model / transistors, kOhm | Error, % | Margin low, error, % | Margin high, error, % |
 |---|---|---|---|---|
 | tt | 20.11 / 20.33 | -1.06 | -0.43 | -10.37 |
-| ss_cold | 22.08 / 21.46 | +2.89 | +1.18 | +0.55 |
-| ff_hot | 17.86 / 18.24 | -2.10 | -1.26 | -11.33 |
-| sf_hot | 23.64 / 23.91 | -1.13 | -1.51 | -12.34 |
+| ss_cold | 22.08 / 21.46 | +2.89 | +1.18 | -0.54 |
+| ff_hot | 17.86 / 18.24 | -2.10 | -1.26 | -10.37 |
+| sf_hot | 23.64 / 23.91 | -1.13 | -1.51 | -11.38 |
 | fs_cold | 16.68 / 16.91 | -1.37 | -0.49 | -8.74 |
 
-The model places the margin-high threshold at the resistors' value and lies up to 12.3 %
+The model places the margin-high threshold at the resistors' value and lies up to 11.4 %
 under the transistors there (see Margin verify). Its power-down current agrees with a settled
 transient of the whole core within 0.1 %, and its average current over a load of the
-all-intact array lies 2.2 to 5.2 % above the core's. The model has no mismatch. The offset
-sigma above, 3.39 % of the reference current at tt, moves a single cell's threshold by about
+all-intact array lies 5.3 % above the core's at tt. The model has no mismatch. The offset
+sigma above, 3.29 % of the reference current at tt, moves a single cell's threshold by about
 the same share.
 
 ## Plots
