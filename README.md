@@ -220,8 +220,10 @@ A cell reads 1 (blown) where I_cell < I_flip, and `dout` changes one access time
 word line rises. R_ref,mode is R_ref in a normal read, R_ref,low with `mlo` high and
 R_ref,high with `mhi` high; `mlo` wins where both are high, as in the reference branch. A
 read made while the bias settles (200 ns after `pd` falls), with `vdda` outside 1.62 to
-1.98 V or with `ibias` under 5 uA gives unknown bits. A testbench sets the fuses with
-`set_fuse` and `set_word`; `doc/datasheet.md` says how to use it.
+1.98 V or with `ibias` under 5 uA gives unknown bits. The model's 5 uA bound is not where the
+macro stops reading. The model is checked against the transistors at 10 uA only, and it keeps
+its access time at any current. A testbench sets the fuses with `set_fuse` and `set_word`;
+`doc/datasheet.md` says how to use it.
 
 The supply current `i_vdda` is I_power-down while `pd` is high and I_idle while the core is
 awake between reads. While `rd` is high it follows the fuses on the selected word line:
@@ -473,7 +475,7 @@ In the CI run above, DRC found no errors and LVS matched the column's schematic.
 |---|---|---|
 | `vdda`, `vssa` | supply | read paths, bias, timer, word-line drivers and array, 1.62 to 1.98 V |
 | `vccd`, `vssd` | supply | logic, same voltage as `vdda` |
-| `ibias` | input | 10 uA sourced into the pin while `busy` is high |
+| `ibias` | input | 10 uA sourced into the pin while `busy` is high. Every figure holds at 10 uA. The sense timer runs on this current, so the read access grows as it falls, and far below 10 uA the reads fail. At ss_cold a read at 5 uA fails. |
 | `clk` | input | 20 MHz |
 | `rst_n` | input | asynchronous reset, active low; its release requests a load |
 | `load` | input | a rising edge requests a load or a verify; ignored where its edge, two flip-flops later, finds `busy` high |

@@ -54,7 +54,7 @@ OpenROAD flow's reports, which are estimates.
 |---|---|---|
 | `vdda`, `vssa` | supply | read paths, bias, timer, word-line drivers and array, 1.62 to 1.98 V |
 | `vccd`, `vssd` | supply | logic, at the voltage of `vdda` |
-| `ibias` | input | 10 uA sourced into the pin while `busy` is high; held at `vssa` in power-down |
+| `ibias` | input | 10 uA sourced into the pin while `busy` is high. Every figure holds at 10 uA. The sense timer runs on this current, so the read access grows as it falls, and far below 10 uA the reads fail. At ss_cold a read at 5 uA fails. The pin is held at `vssa` in power-down. |
 | `clk` | input | 20 MHz |
 | `rst_n` | input | asynchronous reset, active low; its release requests a load |
 | `load` | input | a rising edge requests a load or a verify; ignored where its edge, two flip-flops later, finds `busy` high |
@@ -240,10 +240,12 @@ and `dout` is 1 (blown) where I_cell < I_flip, one access time after the word li
 R_ref,mode is R_ref in a load and R_ref,low or R_ref,high in a verify at margin low or high.
 A read that is not defined (the bias within 200 ns of `pd` falling, `vdda` outside 1.62 to
 1.98 V, `ibias` under 5 uA, or a word line moving before the strobe) gives unknown bits,
-which reach `trim`, or make `margin_fail` unknown in a verify. The supply current `i_vdda`
-is the settled power-down current while `pd` is high and the idle current between reads;
-while `rd` is high each column adds its own current and 1.15 to 1.31 times its cell current,
-so a read draws more where fuses are intact.
+which reach `trim`, or make `margin_fail` unknown in a verify. The model's 5 uA bound is not
+where the macro stops reading. The model is checked against the transistors at 10 uA only,
+and it keeps its access time at any current. The supply current `i_vdda` is the settled
+power-down current while `pd` is high and the idle current between reads; while `rd` is high
+each column adds its own current and 1.15 to 1.31 times its cell current, so a read draws
+more where fuses are intact.
 
 The testbench sets the fuses with `dut.set_fuse(word, column, ohms)` or
 `dut.set_word(word, bits, blown_ohms, intact_ohms)`; every fuse starts intact at 2 kOhm.
