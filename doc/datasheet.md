@@ -249,8 +249,10 @@ more where fuses are intact.
 
 The testbench sets the fuses with `dut.set_fuse(word, column, ohms)` or
 `dut.set_word(word, bits, blown_ohms, intact_ohms)`; every fuse starts intact at 2 kOhm.
-The built-in parameters are those of the typical corner; the model bench writes a
-parameter file for each corner (`model_parameters.txt` in its run folder), which
+The built-in parameters are typical-corner values from an earlier run on the schematic
+column. They leave out the strobe driver's share of the read current (I_read,rest is 107 uA
+built in, and 233 uA at tt in the CI run of 32e8b20). The model bench writes a parameter
+file for each corner (`model_parameters.txt` in its run folder), which
 `+skifuse_parameters=FILE` loads. The model compiles in Icarus Verilog (`iverilog -g2012`)
 and in Verilator (`--binary --timing`), and both give the same threshold.
 
