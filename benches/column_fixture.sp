@@ -36,7 +36,7 @@ vref_source ref_source 0 0
 xcells 0 wl0 wl1 wl2 wl3 wl3 wl3 wl3 wl3 wl3 wl3 wl3 wl3 wl3 wl3 wl3 wl3 bl rl bitcell_column
 + r0={rf0} r1={rf1} r2={rf2} r3=200k r4=2k r5=200k r6=2k r7=200k r8=2k r9=200k r10=2k r11=200k r12=2k r13=200k r14=2k r15=200k
 xload vdda 0 pd rd_bus mlo mhi equalise equalise_n sae sae_n wlr column_load
-* The 13 idle word lines stay low, so their loads are left out.
+* The 13 idle word lines stay low, so their loads and wire are left out.
 xwload0 0 wl0 word_line_load
 xwload1 0 wl1 word_line_load
 xwload2 0 wl2 word_line_load
@@ -52,6 +52,3 @@ cwire_pd pd 0 60f
 cwire_rd rd_bus 0 60f
 cwire_mlo mlo 0 60f
 cwire_mhi mhi 0 60f
-cwire_wl0 wl0 0 84f
-cwire_wl1 wl1 0 84f
-cwire_wl2 wl2 0 84f

@@ -41,7 +41,8 @@ CWR wlr vssa 79f
 .ends
 
 .subckt word_line_load vssa wl
-* The access devices of the 15 other columns on one array word line. Its wire is with the
-* word line, as in the core.
+* One array word line beyond the column under test: the access devices of the other 15
+* columns, and the line's wire across all 16, as the core estimates it.
 XW vssa wl vssa vssa sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 15 x 2
+CW wl vssa 84f
 .ends

@@ -39,23 +39,8 @@ xd12 vdda 0 wl_n12 wl12 wordline_driver
 xd13 vdda 0 wl_n13 wl13 wordline_driver
 xd14 vdda 0 wl_n14 wl14 wordline_driver
 xd15 vdda 0 wl_n15 wl15 wordline_driver
-* word-line wire as in the core
-cwire_wl0 wl0 0 84f
-cwire_wl1 wl1 0 84f
-cwire_wl2 wl2 0 84f
-cwire_wl3 wl3 0 84f
-cwire_wl4 wl4 0 84f
-cwire_wl5 wl5 0 84f
-cwire_wl6 wl6 0 84f
-cwire_wl7 wl7 0 84f
-cwire_wl8 wl8 0 84f
-cwire_wl9 wl9 0 84f
-cwire_wl10 wl10 0 84f
-cwire_wl11 wl11 0 84f
-cwire_wl12 wl12 0 84f
-cwire_wl13 wl13 0 84f
-cwire_wl14 wl14 0 84f
-cwire_wl15 wl15 0 84f
+
+* LOADS OF THE OTHER COLUMNS
 xload vdda 0 pd rd_bus mlo mhi eq eq_n sae sae_n wlr column_load
 xwload0 0 wl0 word_line_load
 xwload1 0 wl1 word_line_load

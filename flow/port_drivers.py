@@ -51,6 +51,14 @@ def instances(text):
     return found
 
 
+def assigned(statement):
+    """The net on the left of an assign statement."""
+    match = re.match(r"assign\s+(\S+?)\s*=", statement.replace("\\", ""))
+    if match is None:
+        raise NetlistError(f"unreadable statement: {statement[:80]!r}")
+    return match.group(1)
+
+
 def cell_pins(library):
     """Pin order of every subcircuit in the cell library's SPICE file."""
     pins = {}
@@ -68,8 +76,7 @@ def drivers(text, library):
     result = {}
     for port in PORTS:
         net = port_net(port)
-        if any(cell == "assign" and re.search(rf"(?<![\w\[]){re.escape(net)}(?![\w\[])", name.replace("\\", ""))
-               for cell, name, _ in found):
+        if any(cell == "assign" and assigned(name) == net for cell, name, _ in found):
             raise NetlistError(f"{net} is assigned, not driven by a cell")
         driving = [(cell, name, connections) for cell, name, connections in found
                    if cell != "assign" and any(pin in ("X", "Y", "Q", "Q_N") and connected == net

@@ -57,6 +57,16 @@ def test_bad_netlist_fails(case):
         routed(edited(*BAD_NETLISTS[case]))
 
 
+def test_assign_reading_a_port_is_no_driver():
+    cells = routed(edited("endmodule", " assign busy = rd;\nendmodule"))
+    assert cells["rd"] == "sky130_fd_sc_hd__buf_8"
+
+
+def test_unreadable_assign_fails():
+    with pytest.raises(pdr.NetlistError):
+        routed(edited("endmodule", " assign rd;\nendmodule"))
+
+
 def test_missing_cell_in_library_fails():
     library = text("cells.spice").replace("sky130_fd_sc_hd__buf_8 ", "sky130_fd_sc_hd__buf_16 ")
     with pytest.raises(pdr.NetlistError):
